@@ -1,8 +1,131 @@
-* amp_core: subthreshold push-pull crystal amplifier (bias reference only so far)
+* amp_core: subthreshold push-pull crystal amplifier, 3 binary legs and a keeper
 .subckt amp_core XI XO NBIAS EN CODE2 CODE1 CODE0 SETTLE VDDA VDDH VSS
 
 * bias reference, IBIAS (pin NBIAS) into a composite NMOS diode
-xref_top NBIAS NBIAS ref_mid VSS sg13_lv_nmos w=4u l=4u as=2.2u ad=2.2u ps=9.1u pd=9.1u
-xref_bot1 ref_mid NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28u ad=0.28u ps=2.1u pd=2.1u
-xref_bot2 ref_mid NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28u ad=0.28u ps=2.1u pd=2.1u
+* The top device is a copy of one gain NMOS at 2/3 of a unit's current and the
+* bottom is two sink units, so SN in the legs sits at the same voltage as ref_mid.
+xref_top NBIAS NBIAS ref_mid VSS sg13_lv_nmos w=2u l=2u as=1.1p ad=1.1p ps=5.1u pd=5.1u
+xref_bot1 ref_mid NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xref_bot2 ref_mid NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+
+* leg enables, EN and CODE on VDDH
+* Long channels keep the 1.2 V leakage of these static gates near 10 pA.
+xnand2_p1 leg2_b EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnand2_p2 leg2_b CODE2 VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnand2_n1 leg2_b EN nand2_mid VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnand2_n2 nand2_mid CODE2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xinv2_p leg2 leg2_b VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xinv2_n leg2 leg2_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+xnand1_p1 leg1_b EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnand1_p2 leg1_b CODE1 VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnand1_n1 leg1_b EN nand1_mid VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnand1_n2 nand1_mid CODE1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xinv1_p leg1 leg1_b VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xinv1_n leg1 leg1_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+xnand0_p1 leg0_b EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnand0_p2 leg0_b CODE0 VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnand0_n1 leg0_b EN nand0_mid VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnand0_n2 nand0_mid CODE0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xinv0_p leg0 leg0_b VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xinv0_n leg0 leg0_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+
+* unit leg, 3 nA: PMOS w2 l5 keeps VSG near 0.25 V (above 3 UT at fast_hot, XO
+* above 0.15 V at slow_cold); NMOS w3 l2 is 1.5x the reference top; sink is 3 units.
+* The PMOS switch sits in the source, where its gate sees the whole of VDDA. In
+* the drain it saw only XO (0.2 V at slow_cold) and starved the leg.
+* leg 0, one unit
+xp0a XO XI p0a VDDA sg13_lv_pmos w=4u l=2.5u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xps0a p0a leg0_b VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xns0a XO leg0 n0a VSS sg13_lv_nmos w=1u l=0.13u as=0.55p ad=0.55p ps=3.1u pd=3.1u
+xn0a n0a NG SN VSS sg13_lv_nmos w=3u l=2u as=1.6p ad=1.6p ps=7.1u pd=7.1u
+xss0 SN leg0 s0 VSS sg13_lv_nmos w=1u l=0.13u as=0.55p ad=0.55p ps=3.1u pd=3.1u
+xsk0a s0 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk0b s0 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk0c s0 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+
+* leg 1, two units
+xp1a XO XI p1 VDDA sg13_lv_pmos w=4u l=2.5u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xp1b XO XI p1 VDDA sg13_lv_pmos w=4u l=2.5u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xps1 p1 leg1_b VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=4.4p ad=4.4p ps=17.1u pd=17.1u
+xns1 XO leg1 n1 VSS sg13_lv_nmos w=2u l=0.13u as=1.1p ad=1.1p ps=5.1u pd=5.1u
+xn1a n1 NG SN VSS sg13_lv_nmos w=3u l=2u as=1.6p ad=1.6p ps=7.1u pd=7.1u
+xn1b n1 NG SN VSS sg13_lv_nmos w=3u l=2u as=1.6p ad=1.6p ps=7.1u pd=7.1u
+xss1 SN leg1 s1 VSS sg13_lv_nmos w=2u l=0.13u as=1.1p ad=1.1p ps=5.1u pd=5.1u
+xsk1a s1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk1b s1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk1c s1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk1d s1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk1e s1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk1f s1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+
+* leg 2, four units
+xp2a XO XI p2 VDDA sg13_lv_pmos w=4u l=2.5u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xp2b XO XI p2 VDDA sg13_lv_pmos w=4u l=2.5u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xp2c XO XI p2 VDDA sg13_lv_pmos w=4u l=2.5u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xp2d XO XI p2 VDDA sg13_lv_pmos w=4u l=2.5u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xps2 p2 leg2_b VDDA VDDA sg13_lv_pmos w=16u l=0.13u as=8.8p ad=8.8p ps=33.1u pd=33.1u
+xns2 XO leg2 n2 VSS sg13_lv_nmos w=4u l=0.13u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xn2a n2 NG SN VSS sg13_lv_nmos w=3u l=2u as=1.6p ad=1.6p ps=7.1u pd=7.1u
+xn2b n2 NG SN VSS sg13_lv_nmos w=3u l=2u as=1.6p ad=1.6p ps=7.1u pd=7.1u
+xn2c n2 NG SN VSS sg13_lv_nmos w=3u l=2u as=1.6p ad=1.6p ps=7.1u pd=7.1u
+xn2d n2 NG SN VSS sg13_lv_nmos w=3u l=2u as=1.6p ad=1.6p ps=7.1u pd=7.1u
+xss2 SN leg2 s2 VSS sg13_lv_nmos w=4u l=0.13u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xsk2a s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2b s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2c s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2d s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2e s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2f s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2g s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2h s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2i s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2j s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2k s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xsk2l s2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+
+* keeper, 1/16 unit at the unit's current density, never switched
+* It holds XO, NG and SN at their DC points while EN is low.
+xpk XO XI VDDA VDDA sg13_lv_pmos w=0.5u l=5u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xnk XO NG SN VSS sg13_lv_nmos w=0.5u l=5.3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xskk SN NBIAS VSS VSS sg13_lv_nmos w=0.15u l=32u as=0.1p ad=0.1p ps=1.6u pd=1.6u
+
+* SN bypass, 10 pF
+xcsn SN VSS cap_cmim w=82u l=82u
+
+* NMOS gate coupling from XI, 2 pF against about 0.5 pF of gate
+xcng XI NG cap_cmim w=36.5u l=36.5u
+
+* DC feedback XO to XI, tracking pseudo-resistor
+* xrfd is a PMOS diode of six units hung from XO carrying a sink copy, and xrf
+* is five of the same units in series at the same VSG, so near balance it
+* conducts like UT/(I/30), about 2.5 GOhm at every corner. A plain diode-connected pair spans decades over
+* the corners and lets 2 pA of gate leakage on XI pull XO 60 mV off XI.
+xrfd1 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrfd2 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrfd3 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrfd4 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrfd5 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrfd6 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrfs rf_g NBIAS VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.1p ad=0.1p ps=1.6u pd=1.6u
+xrf1 rf_1 rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrf2 rf_2 rf_g rf_1 VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrf3 rf_3 rf_g rf_2 VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrf4 rf_4 rf_g rf_3 VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrf5 XI rf_g rf_4 VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+
+* NG bias from NBIAS, NMOS at VGS = 0
+* Only the coupling corner needs it, so 60 MOhm at fast_hot is plenty.
+xrg NG NBIAS NBIAS VSS sg13_lv_nmos w=0.15u l=2u as=0.1p ad=0.1p ps=1.6u pd=1.6u
+
+* SETTLE switches across both pseudo-resistors
+xswf XO SETTLE XI VSS sg13_lv_nmos w=0.3u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xswg NG SETTLE NBIAS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+
+* estimated wire loads
+cw_xi XI VSS 20f
+cw_xo XO VSS 20f
+cw_ng NG VSS 10f
 .ends amp_core
