@@ -1,11 +1,13 @@
 * 32.768 kHz crystal bench model
-* Motional branch Rm Lm Cm, shunt C0 and the 6 pF load on each pin. IMOT is the
-* motional current at t = 0 (used with uic), so a run can start near its
-* working amplitude instead of waiting seconds for the growth.
+* Motional branch Rm Lm Cm, shunt C0 and the 6 pF load on each pin. IMOT sets
+* the motional current amplitude at the start of a transient: the DC operating
+* point holds Cm charged to IMOT/(w Cm) through vkick, which drops to zero at
+* 20 ns, so a run starts near its working amplitude instead of seconds early.
 .subckt crystal XI XO VSS imot=0
 rm XI m1 30k
-lm m1 m2 6.7406k ic={imot}
-cm m2 XO 3.5f
+lm m1 m2 6.7406k
+vkick m2 m3 pwl(0 {imot/(2*3.14159265*32768*3.5f)} 10n {imot/(2*3.14159265*32768*3.5f)} 20n 0)
+cm m3 XO 3.5f
 c0 XI XO 1.5p
 cxi XI VSS 6p
 cxo XO VSS 6p

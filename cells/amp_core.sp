@@ -99,16 +99,13 @@ xcsn SN VSS cap_cmim w=82u l=82u
 xcng XI NG cap_cmim w=36.5u l=36.5u
 
 * DC feedback XO to XI, tracking pseudo-resistor
-* xrfd is a PMOS diode of six units hung from XO carrying a sink copy, and xrf
-* is five of the same units in series at the same VSG, so near balance it
-* conducts like UT/(I/30), about 2.5 GOhm at every corner. A plain diode-connected pair spans decades over
-* the corners and lets 2 pA of gate leakage on XI pull XO 60 mV off XI.
-xrfd1 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrfd2 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrfd3 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrfd4 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrfd5 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrfd6 rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+* xrfd is a PMOS diode hung from XO carrying a sink copy (0.3 nA), and xrf1-5
+* are five of the same device in series at the same VSG, so near balance they
+* conduct like UT/(I/5), about 0.4 GOhm at every corner. A plain diode-connected
+* pair spans decades over the corners and lets 2 pA of gate leakage on XI pull
+* XO 60 mV off XI. 0.4 GOhm costs about 3 kOhm of Rneg and lets XI's mean follow
+* the amplitude within 3 ms.
+xrfd rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 xrfs rf_g NBIAS VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.1p ad=0.1p ps=1.6u pd=1.6u
 xrf1 rf_1 rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 xrf2 rf_2 rf_g rf_1 VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u

@@ -1,0 +1,68 @@
+* oscillator: whole circuit in continuous mode, crystal started near 50 mV
+
+.include $ROOT/benches/crystal.sp
+.include $ROOT/cells/buntick.sp
+.include $ROOT/benches/fsm_cosim.sp
+
+* supplies
+vdda vdda 0 {vdd}
+vddl vddl 0 {vdd}
+vddh vddh 0 {vddh}
+vddd vddd 0 {vddh}
+vref90 ref90 0 {0.9*vddh}
+
+* bias, 2 nA from VDDH with 10 GOhm of output resistance
+ibias vddh ibias 2n
+rbias vddh ibias 10G
+
+* pins: code 011, MODE 0, reset released after 50 us
+vcode2 code2 0 0
+vcode1 code1_src 0 {vddh}
+rcode1 code1_src code1 10k
+vcode0 code0_src 0 {vddh}
+rcode0 code0_src code0 10k
+vmode mode 0 0
+vreset reset_src 0 pwl(0 0 50u 0 50.2u {vddh})
+rreset reset_src reset_n 10k
+
+* crystal near 50 mV on XI
+xq xi xo 0 crystal imot=80n
+
+xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi vdda vddl vddh 0 buntick
+xfsm clk cmp_lo cmp_hi mode reset_n en cmp_en settle vddd 0 fsm_cosim
+
+* CLK into one clock-tree root cell and its wire
+xload clk_load clk vddh 0 sg13g2_buf_1
+cw_clk clk 0 10f
+
+.option method=trap
+.control
+set num_threads=1
+save v(clk) v(ref90) v(vdda) v(vddh) i(vdda) i(vddl) i(vddh) i(v.xq.vkick)
+tran 0.3u 10m
+
+* frequency over 160 periods at 90% of VDDH
+meas tran t_first when v(clk)=v(ref90) td=4m rise=1
+meas tran t_last when v(clk)=v(ref90) td=4m rise=161
+let clk_freq_hz = 160 / (t_last - t_first)
+
+* analog power, logic supply excluded
+meas tran ia avg i(vdda) from=5m to=10m
+meas tran il avg i(vddl) from=5m to=10m
+meas tran ih avg i(vddh) from=5m to=10m
+meas tran va avg v(vdda) from=5m to=10m
+meas tran vh avg v(vddh) from=5m to=10m
+let power_nw = -(ia * va + il * va + ih * vh) * 1e9
+
+* motional current amplitude, early and late
+meas tran im_early_max max i(v.xq.vkick) from=4m to=5m
+meas tran im_early_min min i(v.xq.vkick) from=4m to=5m
+meas tran im_late_max max i(v.xq.vkick) from=9m to=10m
+meas tran im_late_min min i(v.xq.vkick) from=9m to=10m
+let im_early_na = (im_early_max - im_early_min) / 2 * 1e9
+let im_late_na = (im_late_max - im_late_min) / 2 * 1e9
+let growth_pct = (im_late_na / im_early_na - 1) * 100
+
+print clk_freq_hz power_nw im_early_na im_late_na growth_pct
+.endc
+.end
