@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand calculation only. Each finding below showed a failing case, and the plan was changed to fix it. The last column names the bench or run that covers the case in this project, and says "pending" where that bench is not built yet. R1 to R3 came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Duty-cycled mode entered at the working amplitude: both comparators fire in one cycle, NG = 0 and ND = 6,000, so every OFF shrinks the amplitude until CLK stops with EN low.
+     - blocker
+     - Measure the decay first (START, DECAY, GROW), blank comparator events for 64 cycles after CMP_EN rises, stay continuous while NG or ND is under 64.
+     - Directed cases in the state machine's Icarus bench (outside the spec rows). The logic_bench row around the model and the duty_cycled bench are pending.
+   * - F2
+     - With XI = XO at DC every gain device had VDS = VGS, 1 to 2 UT at fast_hot, so output conductance ate the negative resistance.
+     - blocker
+     - NMOS gates AC-coupled and biased from a replica, PMOS sized for VSD above 3 UT at fast_hot, the same structure in the buffer's first stage.
+     - rneg bench at every corner, which prints each gain device's VDS/UT. The crossing ff, 0.50 V, 70 C is pending.
+   * - F3
+     - Pseudo-resistors of 10 GOhm or more took 0.4 s to 50 s to settle after power-up.
+     - blocker
+     - SETTLE, asserted while RESET_N is low, shorts every pseudo-resistor.
+     - amp_startup and buffer_startup benches (pending).
+   * - F4
+     - After a measurement at 0 C, warming to 70 C lengthens the growth by 37%, so the amplitude falls every period until CLK stops.
+     - major
+     - CMP_LO is enabled at the end of every OFF and a missing event sends the machine to START. Re-measurement every 64 periods. The buffer works from 10 mV.
+     - Directed case with CMP_LO silent at the end of OFF in the Icarus bench. The model run from 0 C to 70 C is pending.
+   * - F5
+     - On re-enable, charge sharing between the drifted source node and XO stepped XI by about 41 mV.
+     - major
+     - Leg switches driven to the rails, NMOS switches in the drains, and a keeper leg that holds the DC point while EN is low.
+     - Re-enable run on transistors (pending). The legs bench shows XI 38 mV lower with EN low at typical, so the keeper does not yet hold the DC point.
+   * - F6
+     - Ratios 3 and 6 gave a trip difference of 23 to 30 mV, and 3 sigma of 12 mV took it to 38.6 mV.
+     - major
+     - Ratios near 3.3 and 6 and larger input and load devices, for sigma of the difference under 2.5 mV.
+     - trip bench, 30 mismatch samples at every corner. The 200-sample run is pending.
+   * - F7
+     - XI's mean rises with amplitude while a fixed replica stays put, so the comparators fired near 30 and 46 mV above the true mean.
+     - major
+     - AC-coupled comparator inputs biased through matched pseudo-resistors.
+     - Amplitude-step run with the amplifier and crystal (pending).
+   * - F8
+     - Slow comparator edges near threshold give runt pulses and doubled edges, and a toggle flop miscounts.
+     - major
+     - Hysteresis and a minimum inverter after the current-starved stage, set-and-clear catch flags.
+     - Threshold-grazing run with kit cells (pending).
+   * - F9
+     - Large-signal gm between 40 and 60 mV is 0.74 to 0.86 of the small-signal one, so the VDDA ratio reached 37 to 40%. Long switches at VGS = 0 leak nanoamps at fast_hot.
+     - major
+     - 3 nA units, ON surplus of one sixteenth, minimum-length switches driven to the rails.
+     - duty_cycled bench on the model (pending).
+   * - F10
+     - Gate area and an unsized source bypass were missing from the capacitance budget, and a bare amplifier reads Rneg 3 to 4% high.
+     - major
+     - About 12 um² of gate per unit device, a 10 pF source bypass, and the rneg bench keeps the comparator and buffer inputs on XI.
+     - rneg bench.
+   * - R1
+     - The leg switches cut the gain devices but not the sinks, so with one sink per leg code 011 drew all seven units, and with one common sink every code drew the same.
+     - major
+     - Each leg's sink has its own switch driven by EN and its CODE bit, and only the keeper's sink stays on.
+     - legs bench (VDDA current against EN and code, schematic): 1.0, 4.6, 11.3 and 24.7 nA for EN low and codes 001, 011 and 111 at typical.
+   * - R2
+     - CMP_EN rose 64 cycles before the end of OFF and events are blanked for 64 cycles after it rises, so the end-of-OFF check could never see CMP_LO and every OFF went back to START.
+     - major
+     - CMP_EN rises 128 cycles before the end of OFF.
+     - Directed case in the Icarus bench that requires OFF to ON at a healthy amplitude.
+   * - R3
+     - The whole-circuit bench started near the working amplitude and ran 10 ms, so a dead amplifier still passed both clock rows.
+     - major
+     - The oscillator bench prints the growth of the motional current between 4 ms and 10 ms, and the project's row oscillator_growth requires it to grow.
+     - oscillator bench, every corner.
