@@ -1,0 +1,309 @@
+`timescale 1ns / 1ps
+
+// Directed testbench of the duty-cycling sequence against a behavioural crystal
+module tb_sequence;
+
+    localparam real PERIOD = 1.0e9 / 32768.0;
+    localparam real LOWER = 40.0;
+    localparam real UPPER = 60.0;
+    localparam real SATURATION = 90.0;
+    localparam real DECAY_CYCLES = 14746.0;
+    localparam real GROWTH_CYCLES = 4424.0;
+
+    localparam int IDLE = 0, START = 1, DECAY = 2, GROW = 3, OFF = 4, ON = 5, HOLD = 6;
+
+    logic clk = 1'b0;
+    logic reset_n = 1'b0;
+    logic mode = 1'b0;
+    logic cmp_lo = 1'b0;
+    logic cmp_hi = 1'b0;
+    wire  en, cmp_en, settle;
+
+    duty_cycle_fsm dut (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .mode    (mode),
+        .cmp_lo  (cmp_lo),
+        .cmp_hi  (cmp_hi),
+        .en      (en),
+        .cmp_en  (cmp_en),
+        .settle  (settle)
+    );
+
+    // Crystal and comparator model
+    real amplitude = 80.0;
+    real decay_cycles = DECAY_CYCLES;
+    real growth_cycles = GROWTH_CYCLES;
+    real peak_phase = 0.25;
+    real lowest = 1000.0;
+    bit  lo_silent = 1'b0;
+    bit  chatter = 1'b1;
+    bit  wake_glitches = 1'b1;
+    int  enabled_cycles = 0;
+    int  seed = 20231;
+
+    int failures = 0;
+    int cycle = 0;
+
+    always #(PERIOD / 2.0) clk = ~clk;
+
+    // Pulses of one comparator, centred on the XI peak. Within 1 mV of the threshold the
+    // output chatters with three edges, as a slow comparator does on a grazing peak.
+    task automatic fire(input bit upper, input real threshold);
+        real width;
+        int edges;
+        if (amplitude <= threshold) return;
+        width = PERIOD * $acos(threshold / amplitude) / 3.14159265;
+        edges = (chatter && amplitude - threshold < 1.0) ? 3 : 1;
+        if (width < 20.0 * edges) width = 20.0 * edges;
+        #(peak_phase * PERIOD - width / 2.0);
+        repeat (edges) begin
+            if (upper) cmp_hi = 1'b1; else cmp_lo = 1'b1;
+            #(width / (2 * edges - 1));
+            if (upper) cmp_hi = 1'b0; else cmp_lo = 1'b0;
+            #(width / (2 * edges - 1));
+        end
+    endtask
+
+    // Spurious edges while a comparator wakes up
+    task automatic glitch;
+        #(0.1 * PERIOD);
+        cmp_lo = 1'b1;
+        cmp_hi = 1'b1;
+        #50;
+        cmp_lo = 1'b0;
+        cmp_hi = 1'b0;
+    endtask
+
+    always @(posedge clk) begin
+        cycle++;
+        if (en) amplitude = amplitude * $exp(1.0 / growth_cycles);
+        else amplitude = amplitude * $exp(-1.0 / decay_cycles);
+        if (amplitude > SATURATION) amplitude = SATURATION;
+        if (mode && amplitude < lowest) lowest = amplitude;
+
+        if (cmp_en) enabled_cycles++;
+        else enabled_cycles = 0;
+
+        if (cmp_en) begin
+            if (wake_glitches && enabled_cycles <= 20) begin
+                fork
+                    glitch();
+                join_none
+            end else begin
+                fork
+                    if (!lo_silent) fire(1'b0, LOWER);
+                    fire(1'b1, UPPER);
+                join_none
+            end
+        end
+    end
+
+    // Checks
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            $display("FAIL at cycle %0d: %s", cycle, what);
+        end
+    endtask
+
+    // State table, checked on every falling edge
+    always @(negedge clk) begin
+        if (!reset_n || !mode || dut.state == IDLE || dut.state == HOLD || dut.state == ON)
+            check(en === 1'b1 && cmp_en === 1'b0, "continuous or ON outputs");
+        else if (dut.state == START || dut.state == GROW)
+            check(en === 1'b1 && cmp_en === 1'b1, "START or GROW outputs");
+        else if (dut.state == DECAY)
+            check(en === 1'b0 && cmp_en === 1'b1, "DECAY outputs");
+        else if (dut.state == OFF)
+            check(en === 1'b0 && cmp_en === (dut.timer <= 128), "OFF outputs");
+        check(settle === !reset_n, "SETTLE follows RESET_N");
+    end
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    // Waits for a state, bounded by a cycle count
+    task automatic wait_state(input int state, input int limit, input string what);
+        int waited;
+        waited = 0;
+        while (dut.state != state && waited < limit) begin
+            @(posedge clk);
+            waited++;
+        end
+        #1;
+        check(dut.state == state, what);
+    endtask
+
+    task automatic restart(input real start_amplitude, input real decay, input real growth);
+        mode = 1'b0;
+        reset_n = 1'b0;
+        lo_silent = 1'b0;
+        peak_phase = 0.25;
+        amplitude = start_amplitude;
+        decay_cycles = decay;
+        growth_cycles = growth;
+        cycles(3);
+        reset_n = 1'b1;
+        cycles(200);
+        lowest = 1000.0;
+    endtask
+
+    function automatic int crossing(input real tau);
+        return $rtoi(tau * $ln(UPPER / LOWER));
+    endfunction
+
+    task automatic check_counts(input string name);
+        int nd_expected, ng_expected;
+        nd_expected = crossing(decay_cycles);
+        ng_expected = crossing(growth_cycles);
+        $display("note: %s ND %0d (model %0d), NG %0d (model %0d)", name, dut.nd, nd_expected,
+                 dut.ng, ng_expected);
+        check(dut.nd >= 0.98 * nd_expected && dut.nd <= 1.02 * nd_expected, {name, ": ND"});
+        check(dut.ng >= 0.97 * ng_expected && dut.ng <= 1.03 * ng_expected, {name, ": NG"});
+    endtask
+
+    // Runs whole OFF and ON periods and checks each OFF ends into ON with CMP_EN up for
+    // exactly the last 128 cycles.
+    task automatic run_periods(input int count, input string name);
+        int lead;
+        repeat (count) begin
+            wait_state(OFF, 100000, {name, ": OFF reached"});
+            lead = 0;
+            while (dut.state == OFF) begin
+                @(negedge clk);
+                if (dut.state == OFF && cmp_en) lead++;
+            end
+            check(lead == 128, {name, ": CMP_EN up for the last 128 cycles of OFF"});
+            @(posedge clk);
+            #1;
+            check(dut.state == ON, {name, ": OFF ends into ON"});
+        end
+        check(lowest > LOWER - 0.5, {name, ": amplitude kept above the lower threshold"});
+    endtask
+
+    initial begin
+        int starts, ons;
+        int wait_cycles;
+        int previous;
+
+        // MODE 0 to 1 at the working amplitude, both comparators firing
+        restart(80.0, DECAY_CYCLES, GROWTH_CYCLES);
+        check(en === 1'b1 && cmp_en === 1'b0, "mode 0: continuous");
+        mode = 1'b1;
+        wait_state(DECAY, 5000, "mode 0 to 1: DECAY reached");
+        check(amplitude >= UPPER, "mode 0 to 1: DECAY starts above the upper threshold");
+        wait_state(OFF, 40000, "mode 0 to 1: OFF reached");
+        check_counts("mode 0 to 1");
+        run_periods(4, "mode 0 to 1");
+
+        // Reset released at the working amplitude
+        restart(80.0, DECAY_CYCLES, GROWTH_CYCLES);
+        reset_n = 1'b0;
+        mode = 1'b1;
+        cycles(5);
+        amplitude = 80.0;
+        reset_n = 1'b1;
+        wait_state(OFF, 40000, "reset release: OFF reached");
+        check_counts("reset release");
+        run_periods(2, "reset release");
+
+        // Entry at 50 mV, with wake-up glitches on both comparators
+        restart(50.0, DECAY_CYCLES, GROWTH_CYCLES);
+        mode = 1'b1;
+        wait_state(DECAY, 5000, "entry at 50 mV: DECAY reached");
+        check(amplitude >= UPPER, "entry at 50 mV: no DECAY before the upper threshold");
+        wait_state(OFF, 40000, "entry at 50 mV: OFF reached");
+        check_counts("entry at 50 mV");
+        run_periods(2, "entry at 50 mV");
+
+        // End-of-OFF check with CMP_LO silent in the last 20 cycles
+        wait_state(OFF, 20000, "silent CMP_LO: OFF reached");
+        wait_cycles = 0;
+        while (dut.timer > 20 && wait_cycles < 20000) begin
+            @(posedge clk);
+            wait_cycles++;
+        end
+        lo_silent = 1'b1;
+        while (dut.state == OFF && wait_cycles < 20000) begin
+            @(posedge clk);
+            wait_cycles++;
+        end
+        #1;
+        check(dut.state == START, "silent CMP_LO: OFF ends into START");
+        cycles(1);
+        check(en === 1'b1 && cmp_en === 1'b1, "silent CMP_LO: amplifier and comparators on");
+        lo_silent = 1'b0;
+        wait_state(OFF, 40000, "silent CMP_LO: measured again");
+        run_periods(1, "after silent CMP_LO");
+
+        // Comparator edges that straddle the CLK edge
+        restart(80.0, DECAY_CYCLES, GROWTH_CYCLES);
+        peak_phase = 0.999;
+        mode = 1'b1;
+        wait_state(OFF, 40000, "edges at CLK: OFF reached");
+        check_counts("edges at CLK");
+        run_periods(2, "edges at CLK");
+
+        // MODE 1 to 0 and reset while OFF act at once
+        wait_state(OFF, 20000, "mode 1 to 0: OFF reached");
+        cycles(10);
+        mode = 1'b0;
+        #1;
+        check(en === 1'b1 && cmp_en === 1'b0, "mode 1 to 0: continuous at once");
+        cycles(4);
+        check(dut.state == IDLE, "mode 1 to 0: IDLE");
+        mode = 1'b1;
+        wait_state(OFF, 40000, "reset: OFF reached");
+        cycles(10);
+        reset_n = 1'b0;
+        #1;
+        check(en === 1'b1 && cmp_en === 1'b0 && settle === 1'b1, "reset: continuous at once");
+        cycles(3);
+        reset_n = 1'b1;
+
+        // ND under 64
+        restart(80.0, 100.0, GROWTH_CYCLES);
+        mode = 1'b1;
+        wait_state(HOLD, 20000, "short ND: HOLD reached");
+        check(dut.nd < 64, "short ND: ND under 64");
+        repeat (2000) begin
+            @(negedge clk);
+            check(en === 1'b1 && cmp_en === 1'b0 && dut.state == HOLD, "short ND: continuous");
+        end
+
+        // NG under 64
+        restart(80.0, DECAY_CYCLES, 100.0);
+        mode = 1'b1;
+        wait_state(HOLD, 40000, "short NG: HOLD reached");
+        check(dut.ng < 64 && dut.nd >= 64, "short NG: NG under 64");
+        repeat (2000) begin
+            @(negedge clk);
+            check(en === 1'b1 && cmp_en === 1'b0 && dut.state == HOLD, "short NG: continuous");
+        end
+
+        // Every 64th period measures again. Short time constants keep this case quick.
+        restart(80.0, 1500.0, 450.0);
+        mode = 1'b1;
+        wait_state(OFF, 10000, "periods: first OFF");
+        starts = 0;
+        ons = 0;
+        wait_cycles = 0;
+        previous = OFF;
+        while (starts == 0 && wait_cycles < 100000) begin
+            @(posedge clk);
+            #1;
+            wait_cycles++;
+            if (dut.state == ON && previous != ON) ons++;
+            if (dut.state == START) starts++;
+            previous = dut.state;
+        end
+        $display("note: %0d ON periods before the next measurement", ons);
+        check(ons == 64, "periods: START after the 64th ON");
+
+        $display("directed_failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
