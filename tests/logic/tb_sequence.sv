@@ -283,6 +283,27 @@ module tb_sequence;
             check(en === 1'b1 && cmp_en === 1'b0 && dut.state == HOLD, "short NG: continuous");
         end
 
+        // ND of about 70. After an ON, CMP_EN rises at the start of an OFF this short, so
+        // blanking leaves only the last few cycles of the check window. The sequence must
+        // still keep running and hold the amplitude.
+        restart(80.0, 175.0, 250.0);
+        mode = 1'b1;
+        wait_state(OFF, 10000, "ND near 70: first OFF");
+        check(dut.nd >= 64 && dut.nd < 82, "ND near 70: ND");
+        wait_cycles = 0;
+        starts = 0;
+        previous = OFF;
+        while (wait_cycles < 5000) begin
+            @(posedge clk);
+            #1;
+            wait_cycles++;
+            if (dut.state == OFF && previous != OFF) starts++;
+            previous = dut.state;
+        end
+        $display("note: %0d OFF periods in 5000 cycles with ND %0d", starts, dut.nd);
+        check(starts >= 20, "ND near 70: OFF and ON keep alternating");
+        check(lowest > LOWER - 1.0, "ND near 70: amplitude kept near the lower threshold");
+
         // Every 64th period measures again. Short time constants keep this case quick.
         restart(80.0, 1500.0, 450.0);
         mode = 1'b1;
