@@ -1,0 +1,95 @@
+* clock_duty: CLK duty cycle from a 40 mV-peak sine on XI
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param amplitude=0.04
+
+* supplies, one source per block for the power figures
+vbuf vddl_buf 0 {vdd}
+vlsl vddl_ls 0 {vdd}
+vlsh vddh_ls 0 {vddh}
+vamp vdda 0 {vdd}
+vhigh vddh 0 {vddh}
+
+* bias reference, IBIAS from VDDH through a source of finite output impedance
+ibias vddh nbias 2n
+ribias vddh nbias 10g
+xamp amp_xi amp_xo nbias vddh 0 vddh vddh settle vdda vddh 0 amp_core
+camp_xi amp_xi 0 6p
+camp_xo amp_xo 0 6p
+ramp_xi amp_xi 0 1t
+ramp_xo amp_xo 0 1t
+
+* SETTLE through a kit buffer, high for the first 50 us
+vsettle settle_in 0 pulse({vddh} 0 50u 20n 20n 1 2)
+xsettle settle settle_in vddh 0 sg13g2_buf_1
+
+* XI: DC level near VDDA minus one PMOS VSG, 32.768 kHz sine behind the crystal's ESR
+vxi xi_src 0 dc {0.5*vdd} sin({0.5*vdd} {amplitude} 32768 60u)
+rxi xi_src xi 30k
+cxi xi 0 6p
+
+* device under test
+xbuf xi clkl nbias settle vddl_buf 0 clock_buffer
+xls clkl clk vddl_ls vddh_ls 0 level_shifter
+
+* CLK load: one clock-tree root cell and its wire
+xroot root_out clk vddh 0 sg13g2_buf_1
+cwire clk 0 17f
+
+.option abstol=1e-13 chgtol=1e-16
+.control
+set num_threads=1
+save v(vddh) v(vdda) v(clk) v(xi) v(clkl) v(xbuf.gp) v(xbuf.st1) v(xbuf.st2) i(vbuf) i(vlsl) i(vlsh)
+tran 20n 1.2m 0 100n
+
+* duty over five whole cycles at the end of the run
+let vh = mean(v(vddh))
+let vl = mean(v(vdda))
+let half = 0.5 * vh
+let start = 1.0m
+let high = 0
+let k = 1
+let ok = 1
+while k <= 6
+  let t_rise = -1
+  meas tran t_rise when v(clk)=$&half rise=1 from=$&start
+  if t_rise < 0
+    let ok = 0
+    break
+  end
+  if k = 1
+    let first = t_rise
+  end
+  if k = 6
+    let last = t_rise
+    break
+  end
+  let t_fall = -1
+  meas tran t_fall when v(clk)=$&half fall=1 from=$&t_rise
+  if t_fall < 0
+    let ok = 0
+    break
+  end
+  let high = high + t_fall - t_rise
+  let start = t_fall
+  let k = k + 1
+end
+
+if ok = 1
+  let duty_pct = 100 * high / (last - first)
+  let frequency_hz = 5 / (last - first)
+  print duty_pct
+  print frequency_hz
+else
+  echo "clock_duty: CLK did not toggle five times after 1 ms"
+end
+
+* supply power over the same window
+meas tran i_buf avg i(vbuf) from=1.0m to=1.2m
+meas tran i_lsl avg i(vlsl) from=1.0m to=1.2m
+meas tran i_lsh avg i(vlsh) from=1.0m to=1.2m
+let buffer_nw = -1e9 * vl * i_buf
+let shifter_nw = -1e9 * (vl * i_lsl + vh * i_lsh)
+print buffer_nw
+print shifter_nw
+.endc
+.end
