@@ -1,6 +1,10 @@
 IVERILOG ?= iverilog
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl logic
+.PHONY: all rtl logic test signoff oscillator clean
+
+all: rtl
 
 rtl: build/rtl/duty_cycle_fsm.vvp
 
@@ -11,3 +15,15 @@ build/rtl/duty_cycle_fsm.vvp: rtl/duty_cycle_fsm.sv
 
 logic:
 	sh tests/logic/run.sh
+
+# whole circuit on transistors, typical corner
+oscillator: rtl
+	$(SIGNOFF) sim signoff/buntick.toml oscillator --corner typical
+
+signoff: rtl
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+test: rtl logic signoff
+
+clean:
+	rm -rf build

@@ -35,11 +35,14 @@ xfsm clk cmp_lo cmp_hi mode reset_n en cmp_en settle vddd 0 fsm_cosim
 xload clk_load clk vddh 0 sg13g2_buf_1
 cw_clk clk 0 10f
 
-.option method=trap
+* Gear at 0.1 us steps adds 0.4% of decay in 9 ms to the crystal's own 2%
+* (about 6 kOhm of extra loss) and keeps the period error near 40 ppm. Trapezoidal integration rings on the buffer's
+* high-impedance nodes and stops with "timestep too small".
+.option method=gear
 .control
 set num_threads=1
-save v(clk) v(ref90) v(vdda) v(vddh) i(vdda) i(vddl) i(vddh) i(v.xq.vkick)
-tran 0.3u 10m
+save v(clk) v(ref90) v(vdda) v(vddh) v(xi) v(xo) v(ibias) i(vdda) i(vddl) i(vddh) i(v.xq.vkick)
+tran 0.1u 10m
 
 * frequency over 160 periods at 90% of VDDH
 meas tran t_first when v(clk)=v(ref90) td=4m rise=1
@@ -63,6 +66,17 @@ let im_early_na = (im_early_max - im_early_min) / 2 * 1e9
 let im_late_na = (im_late_max - im_late_min) / 2 * 1e9
 let growth_pct = (im_late_na / im_early_na - 1) * 100
 
-print clk_freq_hz power_nw im_early_na im_late_na growth_pct
+* DC points under oscillation
+meas tran xi_mean avg v(xi) from=9m to=10m
+meas tran xo_mean avg v(xo) from=9m to=10m
+meas tran xo_low min v(xo) from=9m to=10m
+meas tran xo_high max v(xo) from=9m to=10m
+meas tran nbias_mean avg v(ibias) from=9m to=10m
+let xi_mean_mv = xi_mean * 1000
+let xo_mean_mv = xo_mean * 1000
+let xo_swing_mv = (xo_high - xo_low) * 1000
+let nbias_mv = nbias_mean * 1000
+
+print clk_freq_hz power_nw im_early_na im_late_na growth_pct xi_mean_mv xo_mean_mv xo_swing_mv nbias_mv
 .endc
 .end

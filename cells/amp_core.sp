@@ -8,6 +8,11 @@ xref_top NBIAS NBIAS ref_mid VSS sg13_lv_nmos w=2u l=2u as=1.1p ad=1.1p ps=5.1u 
 xref_bot1 ref_mid NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 xref_bot2 ref_mid NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 
+* NBIAS decoupling, 2 pF
+* The buffer's second stage and the leg sinks hang on NBIAS, and their edges
+* kick a 17 MOhm node. 2 pF keeps the kick under a millivolt.
+xcnb NBIAS VSS cap_cmim w=36.5u l=36.5u
+
 * leg enables, EN and CODE on VDDH
 * Long channels keep the 1.2 V leakage of these static gates near 10 pA.
 xnand2_p1 leg2_b EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
