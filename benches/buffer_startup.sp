@@ -12,8 +12,6 @@ ribias vddh nbias 10g
 xamp amp_xi amp_xo nbias vddh 0 vddh vddh settle vdda vddh 0 amp_core
 camp_xi amp_xi 0 6p
 camp_xo amp_xo 0 6p
-ramp_xi amp_xi 0 1t
-ramp_xo amp_xo 0 1t
 
 * SETTLE through a kit buffer, high for the first 100 us
 vsettle settle_in 0 pwl(0 0 10u {vddh} 100u {vddh} 100.02u 0)
@@ -36,7 +34,9 @@ xls clkl clk vdda vddh 0 level_shifter
 xroot root_out clk vddh 0 sg13g2_buf_1
 cwire clk 0 17f
 
-.option abstol=1e-13 chgtol=1e-16
+* Gear integration: trapezoidal stops with a timestep too small on nbias at fast_hot.
+* Tight tolerances, because gp moves by picoamperes on a 0.3 pF node.
+.option method=gear abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
 save v(vddh) v(clk) v(xi) v(clkl) v(xbuf.gp) v(xbuf.gn) v(xbuf.st1) v(settle) v(nbias)

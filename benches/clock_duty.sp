@@ -15,15 +15,15 @@ ribias vddh nbias 10g
 xamp amp_xi amp_xo nbias vddh 0 vddh vddh settle vdda vddh 0 amp_core
 camp_xi amp_xi 0 6p
 camp_xo amp_xo 0 6p
-ramp_xi amp_xi 0 1t
-ramp_xo amp_xo 0 1t
 
 * SETTLE through a kit buffer, high for the first 50 us
 vsettle settle_in 0 pulse({vddh} 0 50u 20n 20n 1 2)
 xsettle settle settle_in vddh 0 sg13g2_buf_1
 
-* XI: DC level near VDDA minus one PMOS VSG, 32.768 kHz sine behind the crystal's ESR
-vxi xi_src 0 dc {0.5*vdd} sin({0.5*vdd} {amplitude} 32768 60u)
+* XI: DC level near the amplifier's (0.33 V at typical), sine behind the crystal's ESR
+* The sine starts as SETTLE falls: while SETTLE is high the amplifier's own switch
+* shorts XI to XO, so the crystal current leaves no swing on XI.
+vxi xi_src 0 dc {0.6*vdd} sin({0.6*vdd} {amplitude} 32768 50u)
 rxi xi_src xi 30k
 cxi xi 0 6p
 
@@ -35,7 +35,9 @@ xls clkl clk vddl_ls vddh_ls 0 level_shifter
 xroot root_out clk vddh 0 sg13g2_buf_1
 cwire clk 0 17f
 
-.option abstol=1e-13 chgtol=1e-16
+* Gear integration: trapezoidal stops with a timestep too small on nbias at fast_hot.
+* Tight tolerances, because gp moves by picoamperes on a 0.3 pF node.
+.option method=gear abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
 save v(vddh) v(vdda) v(clk) v(xi) v(clkl) v(xbuf.gp) v(xbuf.st1) v(xbuf.st2) i(vbuf) i(vlsl) i(vlsh)
@@ -79,17 +81,17 @@ if ok = 1
   let frequency_hz = 5 / (last - first)
   print duty_pct
   print frequency_hz
+
+* supply power over the same five cycles
+  meas tran i_buf avg i(vbuf) from=$&first to=$&last
+  meas tran i_lsl avg i(vlsl) from=$&first to=$&last
+  meas tran i_lsh avg i(vlsh) from=$&first to=$&last
+  let buffer_nw = -1e9 * vl * i_buf
+  let shifter_nw = -1e9 * (vl * i_lsl + vh * i_lsh)
+  print buffer_nw
+  print shifter_nw
 else
   echo "clock_duty: CLK did not toggle five times after 1 ms"
 end
-
-* supply power over the same window
-meas tran i_buf avg i(vbuf) from=1.0m to=1.2m
-meas tran i_lsl avg i(vlsl) from=1.0m to=1.2m
-meas tran i_lsh avg i(vlsh) from=1.0m to=1.2m
-let buffer_nw = -1e9 * vl * i_buf
-let shifter_nw = -1e9 * (vl * i_lsl + vh * i_lsh)
-print buffer_nw
-print shifter_nw
 .endc
 .end

@@ -3,15 +3,15 @@
 
 * input coupling
 xcin XI gp cap_cmim w=13u l=13u $ 0.25 pF: about 80% of XI reaches gp, small load on XI
-xcgn gp gn cap_cmim w=8u l=8u $ 96 fF: twice the gain NMOS gate, so gn follows gp by about 2/3
+xcgn gp gn cap_cmim w=8u l=8u $ 96 fF: gn follows gp by about three quarters
 
 * first stage, push-pull gain pair at one unit of current
-xp1 st1 gp VDDL VDDL sg13_lv_pmos w=1u l=5u as=0.5p ad=0.5p ps=3u pd=3u $ VSG 0.18 V (6 UT) at fast_hot, 0.35 V at slow_cold
+xp1 st1 gp VDDL VDDL sg13_lv_pmos w=1u l=5u as=0.5p ad=0.5p ps=3u pd=3u $ VSG 0.20 V (7 UT) at fast_hot, 0.35 V at slow_cold, so st1 stays above 0.15 V
 xn1 st1 gn VSS VSS sg13_lv_nmos w=1u l=10u as=0.5p ad=0.5p ps=3u pd=3u $ 3.2 to 3.5 nA with its gate at NBIAS at every corner
 
 * We bias gp through two back-to-back off PMOS with their wells on the shared middle, so
 * the pair conducts the same few picoamps either way and pulls st1 towards a 50% duty cycle.
-xpr1 gp prm prm prm sg13_lv_pmos w=0.15u l=1u as=0.1p ad=0.1p ps=1.6u pd=1.6u $ about 12 GOhm at fast_hot, long for low leakage
+xpr1 gp prm prm prm sg13_lv_pmos w=0.15u l=1u as=0.1p ad=0.1p ps=1.6u pd=1.6u $ long for low leakage, 2 GOhm at fast_hot with the switch
 xpr2 st1 prm prm prm sg13_lv_pmos w=0.15u l=1u as=0.1p ad=0.1p ps=1.6u pd=1.6u $ mirror of xpr1, keeps the pair symmetric
 
 * settle switch across the pseudo-resistor
@@ -27,9 +27,9 @@ xsx sx SETTLE VDDL VDDL sg13_lv_pmos w=0.15u l=0.13u as=0.1p ad=0.1p ps=1.6u pd=
 xsn1 gn SETTLE snm VSS sg13_lv_nmos w=0.15u l=0.13u as=0.1p ad=0.1p ps=1.6u pd=1.6u $ minimum length for the least leakage
 xsn2 snm SETTLE NBIAS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.1p ad=0.1p ps=1.6u pd=1.6u $ second in series, 1.7 GOhm at fast_hot
 
-* second stage, replica of the first with its gate on NBIAS, so it trips at the DC level of st1
-xp2 st2 st1 VDDL VDDL sg13_lv_pmos w=0.3u l=1.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u $ copy of xp1
-xn2 st2 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=3u as=0.2p ad=0.2p ps=1.9u pd=1.9u $ copy of xn1, also limits the crossover current
+* second stage, scaled replica of the first with its NMOS gate on NBIAS, so it trips at the DC level of st1
+xp2 st2 st1 VDDL VDDL sg13_lv_pmos w=0.3u l=1.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u $ W/L of xp1 at a tenth of its gate area, a light load on st1
+xn2 st2 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=3u as=0.2p ad=0.2p ps=1.9u pd=1.9u $ W/L of xn1, also limits the crossover current to about a nanoampere
 
 * third stage to the VDDL rail
 xp3 OUT st2 VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u $ longer than minimum against crossover current on the slow st2 fall
