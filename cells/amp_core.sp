@@ -104,19 +104,25 @@ xcsn SN VSS cap_cmim w=82u l=82u
 xcng XI NG cap_cmim w=36.5u l=36.5u
 
 * DC feedback XO to XI, tracking pseudo-resistor
-* xrfd is a PMOS diode hung from XO carrying a sink copy (0.3 nA), and xrf1-5
-* are five of the same device in series at the same VSG, so near balance they
-* conduct like UT/(I/5), about 0.4 GOhm at every corner. A plain diode-connected
-* pair spans decades over the corners and lets 2 pA of gate leakage on XI pull
-* XO 60 mV off XI. 0.4 GOhm costs about 3 kOhm of Rneg and lets XI's mean follow
-* the amplitude within 3 ms.
-xrfd rf_g rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrfs rf_g NBIAS VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.1p ad=0.1p ps=1.6u pd=1.6u
-xrf1 rf_1 rf_g XO VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrf2 rf_2 rf_g rf_1 VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrf3 rf_3 rf_g rf_2 VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrf4 rf_4 rf_g rf_3 VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrf5 XI rf_g rf_4 VDDA sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+* xrfd is an NMOS diode sitting on XO and fed 0.3 nA from VDDH, and xrf1-5 are
+* five of the same device in series at the same VGS, so near balance they
+* conduct like UT/(I/5), about 0.4 GOhm at every corner. A plain pair at VGS = 0
+* spans decades over the corners, and a PMOS diode hung below XO runs out of
+* room at slow_cold, where XO sits near 0.2 V. xcrf carries XO's swing onto the
+* gate, so the diode does not peak-detect the 80 mV of swing on XO. xrfk takes
+* the diode's current back out of XO, which the 0.19 nA keeper could not absorb
+* with the legs off.
+xrfp rf_p rf_p VDDH VDDH sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrfs rf_p NBIAS VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.1p ad=0.1p ps=1.6u pd=1.6u
+xrfm rf_g rf_p VDDH VDDH sg13_lv_pmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrfd rf_g rf_g XO VSS sg13_lv_nmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrfk XO NBIAS VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.1p ad=0.1p ps=1.6u pd=1.6u
+xcrf rf_g XO cap_cmim w=18u l=18u
+xrf1 rf_1 rf_g XO VSS sg13_lv_nmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrf2 rf_2 rf_g rf_1 VSS sg13_lv_nmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrf3 rf_3 rf_g rf_2 VSS sg13_lv_nmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrf4 rf_4 rf_g rf_3 VSS sg13_lv_nmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrf5 XI rf_g rf_4 VSS sg13_lv_nmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 
 * NG bias from NBIAS, NMOS at VGS = 0
 * Only the coupling corner needs it, so 60 MOhm at fast_hot is plenty.

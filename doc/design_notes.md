@@ -6,7 +6,11 @@ Failures met while building buntick, each with its cause and the fix that went i
 
 **Junction areas given in square microns.** The first amp_core netlist wrote `as=0.28u`, which ngspice reads as 0.28e-6 m², so every source and drain carried about 150 pF of junction. The SETTLE switch across XO and XI then looked like 160 pF between the crystal pins and the rneg bench read +26 Ohm. Areas are now written in `p` (square microns as 1e-12 m²), and perimeters stay in `u`.
 
-**Gate leakage on XI against a diode-connected pseudo-resistor.** A pair of back-to-back PMOS at VGS = 0 is tens of GOhm at 27 C and spans about two decades over the corners. About 2 pA of gate current from the PMOS gain devices pulled XI 60 to 200 mV above XO, so XO sat near SN and the NMOS gain devices had under 1 UT of VDS. The feedback pseudo-resistor is now a tracking one: a PMOS diode hung from XO carries 0.3 nA from a sink unit, and five series copies of it at the same VSG conduct like UT over I/5. That is about 0.4 GOhm at every corner, which costs about 3 kOhm of Rneg and holds XO within 25 mV of XI at slow_cold (rneg bench, `signoff sim signoff/buntick.toml rneg`).
+**Gate leakage on XI against a diode-connected pseudo-resistor.** A pair of back-to-back PMOS at VGS = 0 is tens of GOhm at 27 C and spans about two decades over the corners. About 2 pA of gate current from the PMOS gain devices pulled XI 60 to 200 mV above XO, so XO sat near SN and the NMOS gain devices had under 1 UT of VDS. The feedback pseudo-resistor became a tracking one, whose conductance is set by a copy of the bias current instead of by leakage.
+
+**Tracking pseudo-resistor built on a PMOS diode below XO.** The first tracking version hung a PMOS diode from XO and pulled 0.3 nA out of it. At slow_cold XO sits near 0.2 V, which leaves the diode and its sink no room, so the gate of the series devices fell to VSS and the feedback nearly opened. Under oscillation XO then drifted to 70 mV, the legs starved and the crystal decayed by 12% in 6 ms. The diode is now an NMOS sitting on XO and fed 0.3 nA from VDDH, five copies of it in series form the resistor, and a 0.5 pF capacitor from XO to their gate keeps the diode from peak-detecting XO's swing.
+
+**Keeper swamped by the tracking current.** With the legs off, the 0.3 nA that the NMOS diode pours into XO is more than the 0.19 nA keeper can sink, so XI rose to 0.94 V (legs bench, EN low). An equal sink unit now takes the current back out of XO, and XI moves by 16 mV at typical and 57 mV at fast_hot when EN falls.
 
 **GIDL from a PMOS SETTLE switch on NG.** A minimum-length PMOS switch with its gate at 1.2 V and its drain at NG (0.1 V) injected enough band-to-band current to hold NG near 0.35 V, so the NMOS gain devices were overdriven and XO fell to SN. The NG switch is now an NMOS driven by SETTLE. NG needs only about 60 MOhm to VSS at the crystal frequency (the coupling corner), so an NMOS pseudo-resistor at VGS = 0 replaces the planned GOhm device there.
 
@@ -18,4 +22,28 @@ Failures met while building buntick, each with its cause and the fix that went i
 
 **Gear integration damps the crystal.** With `method=gear` and a 0.3 us step, the bare crystal model lost 12% of its motional current in 9 ms, against 2% from its own 30 kOhm. A 12 ms run of the amplifier and crystal then decayed to nothing. Transient benches with the crystal run with `method=trap`, which reproduces the physical decay within 0.1%.
 
+**rshunt damps the crystal.** `.option rshunt=1e13` got the operating point to converge at slow_cold, but it also puts 0.1 pS on the crystal's inner nodes, which swing about 100 V across Cm. That burned five times the ESR's power and the whole circuit decayed by 9% in 6 ms at every corner. rshunt is not used. `gmin=1e-14` gets the same operating points, and the benches were checked for the "Transient op" fallback, which otherwise returns a point that is not a DC solution (XI at 110 mV, XO at 0.5 V at slow_cold).
+
+**NBIAS kicked by the buffer and the leg switches.** The reference diode is a 17 MOhm node, and the gates of the buffer's second stage and of every sink hang on it. A 2 pF MIM now decouples NBIAS inside amp_core.
+
 **Amplifier output pushed to VDDA on a sudden start.** A crystal started at 40 mV makes the PMOS current rectify, and until XI's mean has risen (through the 0.4 GOhm feedback, about 3 ms) XO sits near 0.5 V. The oscillator bench therefore measures growth only from 4 ms on.
+
+## Clock buffer and level shifter
+
+**Duty of 28% at typical.** With the sine running when SETTLE fell, the buffer's input stored XI's value at that instant rather than its mean, 25 mV off. In the circuit the amplifier's SETTLE switch shorts XI to XO, so XI carries no swing during SETTLE, and the clock_duty bench now starts the sine when SETTLE falls.
+
+**Duty of 46% at typical.** A large second-stage PMOS loaded the 3 nA first stage, which lagged by 2 to 3 us with unequal edges. The second stage is now a scaled copy of the first with a tenth of the gate area.
+
+**First stage with an AC-coupled NMOS gate.** At fast_hot no NMOS size gave VDS above 3 UT with the amplifier's structure, and 44 fA of gate leakage on a node biased through 1.9 TOhm moved its bias by 84 mV at typical. The first stage is a PMOS gain device over an NMOS sink whose gate is on NBIAS.
+
+**Level shifter stuck at slow_cold, drawing 321 nW.** A keeper on the output node was stronger than the pull-down driven from 0.5 V. The keeper moved to the mirror's diode node, where the mirror cuts it off, with its current limited by a PMOS gated from VDDL.
+
+**Level shifter static current of 7 to 8 nA at fast_hot.** Pull-downs of 0.5 by 0.5 um leaked 4 nA each at VGS = 0. They are now 0.3 by 0.13 um, and typical power fell from 3.9 to 2.0 nW.
+
+## State machine
+
+**SETTLE low during reset under d_cosim.** The Icarus shim sets the inputs before it watches the outputs, so an `assign` driven only by an input never reported its first value. The outputs are written in `always_comb`, which runs once after every process has started.
+
+**EN unknown from t = 0 with MODE = 1.** A reset that is already low at t = 0 was missed by the `always_ff` processes, which would deadlock a start-up bench because no CLK comes while EN is low. RESET_N is copied through `always_comb` before the reset synchroniser.
+
+**Single catch flag loses every other cycle.** A set-and-clear flag whose clear is held for a whole CLK cycle misses the next comparator edge at the working amplitude. Each comparator has two flags that take turns, one catching while the other is cleared, into one two-flop synchroniser.
