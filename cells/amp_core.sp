@@ -8,10 +8,11 @@ xref_top NBIAS NBIAS ref_mid VSS sg13_lv_nmos w=2u l=2u as=1.1p ad=1.1p ps=5.1u 
 xref_bot1 ref_mid NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 xref_bot2 ref_mid NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 
-* NBIAS decoupling, 2 pF
+* NBIAS decoupling, 0.5 pF
 * The buffer's second stage and the leg sinks hang on NBIAS, and their edges
-* kick a 17 MOhm node. 2 pF keeps the kick under a millivolt.
-xcnb NBIAS VSS cap_cmim w=36.5u l=36.5u
+* kick a 17 MOhm node. More than 0.5 pF delays NBIAS at power-up past the
+* 100 us SETTLE pulse (2 nA charges 0.5 pF to 0.18 V in 45 us).
+xcnb NBIAS VSS cap_cmim w=18.3u l=18.3u
 
 * leg enables, EN and CODE on VDDH
 * Long channels keep the 1.2 V leakage of these static gates near 10 pA.

@@ -24,7 +24,7 @@ Failures met while building buntick, each with its cause and the fix that went i
 
 **rshunt damps the crystal.** `.option rshunt=1e13` got the operating point to converge at slow_cold, but it also puts 0.1 pS on the crystal's inner nodes, which swing about 100 V across Cm. That burned five times the ESR's power and the whole circuit decayed by 9% in 6 ms at every corner. rshunt is not used. `gmin=1e-14` gets the same operating points, and the benches were checked for the "Transient op" fallback, which otherwise returns a point that is not a DC solution (XI at 110 mV, XO at 0.5 V at slow_cold).
 
-**NBIAS kicked by the buffer and the leg switches.** The reference diode is a 17 MOhm node, and the gates of the buffer's second stage and of every sink hang on it. A 2 pF MIM now decouples NBIAS inside amp_core.
+**NBIAS kicked by the buffer and the leg switches.** The reference diode is a 17 MOhm node, and the gates of the buffer's second stage and of every sink hang on it. A MIM now decouples NBIAS inside amp_core. At 2 pF it held NBIAS low for 180 us after power-up at slow_cold, past the 100 us SETTLE pulse, and the buffer_startup bench saw no clean edge. It is 0.5 pF, which charges in 45 us.
 
 **Amplifier output pushed to VDDA on a sudden start.** A crystal started at 40 mV makes the PMOS current rectify, and until XI's mean has risen (through the 0.4 GOhm feedback, about 3 ms) XO sits near 0.5 V. The oscillator bench therefore measures growth only from 4 ms on.
 
