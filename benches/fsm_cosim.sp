@@ -13,13 +13,13 @@ xin_reset reset_cell RESET_N VDDD VSS sg13g2_buf_1
 * logic
 aadc [%vd(clk_cell VSS) %vd(reset_cell VSS) %vd(mode_cell VSS) %vd(lo_cell VSS) %vd(hi_cell VSS)]
 + [clk_d reset_d mode_d lo_d hi_d] fsm_adc
-alogic [clk_d reset_d mode_d lo_d hi_d] [en_d cmp_en_d settle_d] fsm_logic
-adac [en_d cmp_en_d settle_d] [%vd(en_q VSS) %vd(cmp_en_q VSS) %vd(settle_q VSS)] fsm_dac
+alogic [clk_d reset_d mode_d lo_d hi_d] [en_d cmp_en_d settle_n_d] fsm_logic
+adac [en_d cmp_en_d settle_n_d] [%vd(en_q VSS) %vd(cmp_en_q VSS) %vd(settle_n_q VSS)] fsm_dac
 
 * output cells
 xout_en EN en_q VDDD VSS sg13g2_buf_1
 xout_cmp_en CMP_EN cmp_en_q VDDD VSS sg13g2_buf_1
-xout_settle SETTLE settle_q VDDD VSS sg13g2_buf_1
+xout_settle SETTLE settle_n_q VDDD VSS sg13g2_inv_1
 
 * The input cells already give kit-cell edges, so the bridges add only 10 ps. The logic's
 * own delay stands for a flop's clock to output at 1.2 V, and the edges for its output stage.

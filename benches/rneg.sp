@@ -37,6 +37,12 @@ but ut 0 v=8.617e-5*(temper+273.15)
 
 .control
 set num_threads=1
+
+* The comparators' inputs hang on TOhm pseudo-resistors at slow_cold, where
+* Newton iteration finds no DC solution. Their operating point then comes from
+* 20 ms of transient settling, long against the amplifier's 3 ms, instead of
+* ngspice's default 10 us.
+optran 1 1 1 10u 20m 0
 op
 let ut_v = v(ut)
 let vsd_p_ut = (v(xdut.xamp.p0a) - v(xo)) / ut_v

@@ -54,8 +54,8 @@ let a0 = 0.03
 let da = 0.001
 save v(xi) v(outlo) v(outhi) v(vddh)
 * ramp up to 100 mV (70 cycles); the run stops once the upper OUT passes 1.0 V, above VDDH/2 at every corner.
-* Steps of at most 0.5 us: with 1 us, about 1 run in 150 stopped with 'timestep too small' where a
-* comparator starts to fire (none in 300 with 0.5 us).
+* Steps of at most 0.5 us: with 1 us an earlier version of the comparators stopped with 'timestep too
+* small' in about 1 run of 150, just as a comparator started to fire.
 stop when v(outhi) > 1.0
 tran 0.2u 2.18m 0 0.5u
 meas tran vhmean avg v(vddh) from=0 to=$&t0

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - On re-enable, charge sharing between the drifted source node and XO stepped XI by about 41 mV.
      - major
      - Leg switches driven to the rails, NMOS switches in the drains, and a keeper leg that holds the DC point while EN is low.
-     - Re-enable run on transistors (pending). The legs bench shows XI 38 mV lower with EN low at typical, so the keeper does not yet hold the DC point.
+     - Re-enable run on transistors (pending). The legs bench (schematic) shows XI 16 mV lower at typical and 57 mV lower at fast_hot with EN low, so the keeper holds the DC point only roughly.
    * - F6
      - Ratios 3 and 6 gave a trip difference of 23 to 30 mV, and 3 sigma of 12 mV took it to 38.6 mV.
      - major
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Slow comparator edges near threshold give runt pulses and doubled edges, and a toggle flop miscounts.
      - major
      - Hysteresis and a minimum inverter after the current-starved stage, set-and-clear catch flags.
-     - Threshold-grazing run with kit cells (pending).
+     - Threshold-grazing run with kit cells (pending). The comparators have no hysteresis yet (Design notes, Comparators), and the state machine's catch flags count a cycle once in the Icarus bench.
    * - F9
      - Large-signal gm between 40 and 60 mV is 0.74 to 0.86 of the small-signal one, so the VDDA ratio reached 37 to 40%. Long switches at VGS = 0 leak nanoamps at fast_hot.
      - major
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The leg switches cut the gain devices but not the sinks, so with one sink per leg code 011 drew all seven units, and with one common sink every code drew the same.
      - major
      - Each leg's sink has its own switch driven by EN and its CODE bit, and only the keeper's sink stays on.
-     - legs bench (VDDA current against EN and code, schematic): 1.0, 4.6, 11.3 and 24.7 nA for EN low and codes 001, 011 and 111 at typical.
+     - legs bench (VDDA current against EN and code, schematic): 0.47, 3.8, 10.5 and 23.9 nA for EN low and codes 001, 011 and 111 at typical.
    * - R2
      - CMP_EN rose 64 cycles before the end of OFF and events are blanked for 64 cycles after it rises, so the end-of-OFF check could never see CMP_LO and every OFF went back to START.
      - major

@@ -15,7 +15,7 @@ module duty_cycle_fsm (
     input  logic cmp_hi,
     output logic en,
     output logic cmp_en,
-    output logic settle
+    output logic settle_n
 );
 
     localparam int SYNC_STAGES = 2;
@@ -217,12 +217,15 @@ module duty_cycle_fsm (
 
     // MODE = 0 forces continuous operation at once, without waiting for a CLK edge,
     // so that a host can always restart a crystal that has stopped with EN low.
+    // SETTLE leaves active low through an inverting output cell, so it is high
+    // at the operating point, where d_cosim drives every output low. The analog
+    // blocks' DC solution needs their pseudo-resistors shorted there.
     // These are always_comb rather than assign because d_cosim under Icarus misses the
     // first value of an output that a continuous assignment takes from an input alone.
     always_comb begin
         en = en_q || !mode;
         cmp_en = cmp_en_q && mode;
-        settle = !reset_n;
+        settle_n = reset_n;
     end
 
 endmodule

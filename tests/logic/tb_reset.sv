@@ -10,7 +10,8 @@ module tb_reset;
     logic mode = 1'b0;
     logic cmp_lo = 1'b0;
     logic cmp_hi = 1'b0;
-    wire  en, cmp_en, settle;
+    wire  en, cmp_en, settle_n;
+    wire  settle = !settle_n;
 
     logic [2:0] unknown = '0;
     int checks = 0;
@@ -23,7 +24,7 @@ module tb_reset;
         .cmp_hi  (cmp_hi),
         .en      (en),
         .cmp_en  (cmp_en),
-        .settle  (settle)
+        .settle_n(settle_n)
     );
 
     task automatic sample(input string where);

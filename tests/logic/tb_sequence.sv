@@ -17,7 +17,8 @@ module tb_sequence;
     logic mode = 1'b0;
     logic cmp_lo = 1'b0;
     logic cmp_hi = 1'b0;
-    wire  en, cmp_en, settle;
+    wire  en, cmp_en, settle_n;
+    wire  settle = !settle_n;
 
     duty_cycle_fsm dut (
         .clk     (clk),
@@ -27,7 +28,7 @@ module tb_sequence;
         .cmp_hi  (cmp_hi),
         .en      (en),
         .cmp_en  (cmp_en),
-        .settle  (settle)
+        .settle_n(settle_n)
     );
 
     // Crystal and comparator model

@@ -47,3 +47,15 @@ Failures met while building buntick, each with its cause and the fix that went i
 **EN unknown from t = 0 with MODE = 1.** A reset that is already low at t = 0 was missed by the `always_ff` processes, which would deadlock a start-up bench because no CLK comes while EN is low. RESET_N is copied through `always_comb` before the reset synchroniser.
 
 **Single catch flag loses every other cycle.** A set-and-clear flag whose clear is held for a whole CLK cycle misses the next comparator edge at the working amplitude. Each comparator has two flags that take turns, one catching while the other is cleared, into one two-flop synchroniser.
+
+## Comparators
+
+**Hysteresis made ngspice stop.** Six forms of hysteresis were tried after the current-starved stage: a feedback capacitor on its output, a switched 2 nA pull-up, capacitors from the first or second inverter back to either input, a slowed copy of the first inverter and a transistor latch. Each made some mismatch samples stop with "timestep too small", from 0.4% to 90% of runs, where a fast edge couples into a nanoamp node. Without hysteresis none of about 350 runs stopped, and OUT still gives one clean pulse per cycle in simulation. The comparators therefore have no hysteresis yet, which leaves noise chatter near threshold to the state machine's catch flags. This is listed in `signoff/pending`.
+
+**Thin-oxide input pair leaked into the GOhm inputs.** The thin-oxide gates leak 0.3 to 3 pA each, which pulled the two inputs several millivolts apart and was still settling after milliseconds. The input units are thick-oxide `sg13_hv_pmos`. Their larger slope factor (about 1.55) moved the ratios to 9:4 and 13:4 for 40 and 60 mV.
+
+**Input ripple into NBIAS and rectifying SETTLE switches.** The XI-side pseudo-resistor passed about 1 nA of 32 kHz ripple into NBIAS at fast_hot, and thin-oxide SETTLE switches rectified the input's mean by 14 mV there, where NBIAS is only 46 mV. The pseudo-resistors now meet at their own node VB, fed from NBIAS through a third pseudo-resistor and held by 1 pF, and the SETTLE switches are thick-oxide devices.
+
+## Whole circuit
+
+**No DC solution at slow_cold with the comparators in place.** Their inputs and bias node hang on pseudo-resistors of about 1 POhm at 0 C, and ngspice fell back on its 10 us transient operating point, which left XI at 128 mV and XO at 0.49 V. The rneg bench read +344 kOhm at slow_cold and the oscillator's buffer never switched. With SETTLE high the DC solution converges at once. The state machine therefore drives SETTLE through an inverting output cell (its RTL output is `settle_n`), so SETTLE is high at the operating point, where d_cosim drives every output low, exactly as at a real power-up. The rneg bench cannot hold SETTLE high, so its operating point comes from 20 ms of transient settling.
