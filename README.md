@@ -16,7 +16,20 @@ buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on r
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run signoff/buntick.toml` at the three corners of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The run's last line is SIGNOFF OPEN, because the rows in `signoff/pending` are not built yet.
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Negative resistance, code 011, comparator and buffer inputs on XI | at most -75 kOhm | -159.1 kOhm | -194.5 kOhm | -132.4 kOhm | rneg |
+| Continuous power, VDDA and VDDH | at most 40 nW | 17.4 nW | | | oscillator |
+| CLK frequency | 32735.2 to 32800.8 Hz (typical), 32440 to 33096 Hz | 32776.2 Hz | 32774.7 Hz | 32775.5 Hz | oscillator |
+| Motional current growth, 4 to 10 ms | above 0% | 4.2% | 4.4% | 3.8% | oscillator |
+| CLK duty, 40 mV peak on XI | 40 to 60% | 49.0% | 47.5% | 50.9% | clock_duty |
+| Comparator trip difference, mean and 3 sigma of 30 samples | 5 to 35 mV | 12.0 to 26.4 mV | 9.5 to 23.3 mV | 14.0 to 28.4 mV | trip |
+| First CLK edge from power-up | at most 100 ms | 0.116 ms | 0.119 ms | 0.116 ms | buffer_startup |
+| State machine outputs unknown after reset | 0 | 0 | | | logic |
+
+The whole-circuit rows come from a 10 ms run started at 80 nA of motional current (about 45 mV on XI) with the state machine in continuous mode through d_cosim. The model rows (duty-cycled power, start-up time, model agreement), the stability and amplifier start-up rows, the logic bench around the model and the flow's slack and routing are not built yet and stand in `signoff/pending`.
 
 ## Design choices
 
