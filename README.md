@@ -21,7 +21,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from one `
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Negative resistance, code 011, comparator and buffer inputs on XI | at most -75 kOhm | -159.1 kOhm | -194.5 kOhm | -132.4 kOhm | rneg |
-| Continuous power, VDDA and VDDH | at most 40 nW | 17.4 nW | | | oscillator |
+| Continuous power, VDDA, VDDL, VDDH and IBIAS, logic excluded | at most 40 nW | 17.4 nW | | | oscillator |
 | CLK frequency | 32735.2 to 32800.8 Hz (typical), 32440 to 33096 Hz | 32776.2 Hz | 32774.7 Hz | 32775.5 Hz | oscillator |
 | Motional current growth, 4 to 10 ms | above 0% | 4.2% | 4.4% | 3.8% | oscillator |
 | CLK duty, 40 mV peak on XI | 40 to 60% | 49.0% | 47.5% | 50.9% | clock_duty |
@@ -35,7 +35,7 @@ The whole-circuit rows come from a 10 ms run started at 80 nA of motional curren
 
 SG13G2 has no low-threshold MOS, so the amplifier runs from 0.5 to 0.6 V on long-channel `sg13_lv` devices, where 0.55 V leaves room for one PMOS in weak inversion above an NMOS and its current sink. The comparators, the clock output and the state machine run from 1.08 to 1.32 V. VDDA feeds the amplifier alone, on its own pin, so its power can be measured and duty-cycled by itself. The temperature range is 0 to 70 C.
 
-Drive is set by a 2 nA bias current into IBIAS and a 3-bit binary leg code on CODE[2:0]. One leg unit carries 3 nA, so the default code 011 gives 9 nA, which puts the negative resistance near -170 kOhm against a 30 kOhm crystal. The code is on pins so that a board can trade power for margin on a slower crystal, and a later revision can search it on chip at start-up.
+Drive is set by a 2 nA bias current into IBIAS and a 3-bit binary leg code on CODE[2:0]. One leg unit carries 3 nA, so the default code 011 gives 9 nA, which puts the negative resistance between -132 and -194 kOhm over the corners (table above) against a 30 kOhm crystal. The code is on pins so that a board can trade power for margin on a slower crystal, and a later revision can search it on chip at start-up.
 
 ## Pins
 
