@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With XI = XO at DC every gain device had VDS = VGS, 1 to 2 UT at fast_hot, so output conductance ate the negative resistance.
      - blocker
      - NMOS gates AC-coupled and biased from a replica, PMOS sized for VSD above 3 UT at fast_hot, the same structure in the buffer's first stage.
-     - rneg bench at every corner, which prints each gain device's VDS/UT. The crossing ff, 0.50 V, 70 C is pending.
+     - rneg bench at every corner, which prints each gain device's VDS/UT. The buffer's first stage became a PMOS over an NBIAS sink instead (Design notes, Clock buffer and level shifter). The crossing ff, 0.50 V, 70 C is pending.
    * - F3
      - Pseudo-resistors of 10 GOhm or more took 0.4 s to 50 s to settle after power-up.
      - blocker
