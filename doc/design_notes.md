@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building buntick, each with its cause and the fix that went in. Figures are from the schematic unless a note says otherwise.
+Failures met while building buntick, each with its cause and the fix that went in. Figures are from the schematic, from `signoff sim` runs of the bench each note names. The integration checks of the crystal alone and the amplifier-with-crystal growth runs were hand ngspice runs of the same cells and crystal model, which are not kept in the project.
 
 ## Amplifier
 
