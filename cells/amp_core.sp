@@ -38,8 +38,8 @@ xinv0_p leg0 leg0_b VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u
 xinv0_n leg0 leg0_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 
-* unit leg, 3 nA: PMOS w2 l5 keeps VSG near 0.25 V (above 3 UT at fast_hot, XO
-* above 0.15 V at slow_cold); NMOS w3 l2 is 1.5x the reference top; sink is 3 units.
+* unit leg, 3 nA: PMOS w4 l2.5 (W/L 1.6, 10 um2) keeps VSD above 4 UT at fast_hot
+* and XO near 0.2 V at slow_cold; NMOS w3 l2 is 1.5x the reference top; sink is 3 units.
 * The PMOS switch sits in the source, where its gate sees the whole of VDDA. In
 * the drain it saw only XO (0.2 V at slow_cold) and starved the leg.
 * leg 0, one unit
