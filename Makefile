@@ -57,7 +57,11 @@ working-amplitude: rtl layout
 signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-test: rtl logic layout signoff
+.PHONY: measure-test
+measure-test:
+	tclsh tests/measure/run.tcl
+
+test: rtl logic layout measure-test signoff
 
 clean:
 	rm -rf build
