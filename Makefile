@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic layout layout-png test signoff oscillator crystal-loss crossings reenable working-amplitude clean
+.PHONY: all rtl logic flow layout layout-png test signoff oscillator crystal-loss crossings reenable working-amplitude clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ layout-png: build/layout/amp_core.gds
 
 logic:
 	sh tests/logic/run.sh
+
+# state machine through the stock OpenROAD flow
+flow:
+	sh flow/run.sh
 
 # whole circuit on transistors, typical corner
 oscillator: rtl
