@@ -9,12 +9,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl
 
-rtl: build/rtl/duty_cycle_fsm.vvp
+rtl: build/rtl/duty_cycle_fsm.vvp build/rtl/fsm_checked.vvp
 
 # Compiled for d_cosim (simulation = "ivlng"), which loads it through libvvp
 build/rtl/duty_cycle_fsm.vvp: rtl/duty_cycle_fsm.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ -s duty_cycle_fsm $<
+
+# The same with its checker beside it, for the self-checking bench around the model
+build/rtl/fsm_checked.vvp: rtl/duty_cycle_fsm.sv tests/logic/duty_cycle_checker.sv tests/logic/fsm_checked.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ -s fsm_checked $^
 
 layout: build/layout/amp_core.gds
 
