@@ -1,5 +1,5 @@
 #!/bin/sh
-# Builds and runs the reset test and the directed sequence testbench in Icarus
+# Builds and runs the reset test, the directed sequence testbench and the checker's testbench in Icarus
 set -eu
 
 out=${SIGNOFF_DIR:-build/logic}
@@ -8,7 +8,8 @@ mkdir -p "$out"
 run() {
     name=$1
     figure=$2
-    iverilog -g2012 -Wall -o "$out/$name.vvp" -s "$name" rtl/duty_cycle_fsm.sv "tests/logic/$name.sv"
+    shift 2
+    iverilog -g2012 -Wall -o "$out/$name.vvp" -s "$name" rtl/duty_cycle_fsm.sv "$@" "tests/logic/$name.sv"
     vvp -n "$out/$name.vvp" > "$out/$name.log"
     cat "$out/$name.log"
 
@@ -21,3 +22,7 @@ run() {
 
 run tb_reset unknown_outputs
 run tb_sequence directed_failures
+
+# The checker's own figures carry a prefix here, because failures is the figure of the
+# bench around the model.
+run tb_checker checker_failures tests/logic/duty_cycle_checker.sv tests/logic/fsm_checked.sv
