@@ -1,13 +1,14 @@
 IVERILOG ?= iverilog
+OPENVAF ?= openvaf
 SIGNOFF ?= signoff
 MAGIC ?= magic
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic flow layout layout-png test signoff oscillator crystal-loss crossings reenable working-amplitude clean
+.PHONY: all rtl model logic flow layout layout-png test signoff oscillator crystal-loss crossings reenable working-amplitude clean
 
-all: rtl
+all: rtl model
 
 rtl: build/rtl/duty_cycle_fsm.vvp build/rtl/fsm_checked.vvp
 
@@ -20,6 +21,13 @@ build/rtl/duty_cycle_fsm.vvp: rtl/duty_cycle_fsm.sv
 build/rtl/fsm_checked.vvp: rtl/duty_cycle_fsm.sv tests/logic/duty_cycle_checker.sv tests/logic/fsm_checked.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ -s fsm_checked $^
+
+# Verilog-A model of amp_core for the model benches
+model: build/model/amp_core.osdi
+
+build/model/amp_core.osdi: model/amp_core.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 layout: build/layout/amp_core.gds
 
@@ -63,14 +71,14 @@ reenable: rtl layout
 working-amplitude: rtl layout
 	sh runs/working_amplitude.sh
 
-signoff: rtl layout
+signoff: rtl model layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 .PHONY: measure-test
 measure-test:
 	tclsh tests/measure/run.tcl
 
-test: rtl logic layout measure-test signoff
+test: rtl model logic layout measure-test signoff
 
 clean:
 	rm -rf build

@@ -3,11 +3,13 @@
 * the motional current amplitude at the start of a transient: the DC operating
 * point holds Cm charged to IMOT/(w Cm) through vkick, which drops to zero at
 * 20 ns, so a run starts near its working amplitude instead of seconds early.
-.subckt crystal XI XO VSS imot=0
+* SCALE divides Lm and multiplies Cm, which keeps the frequency and the ESR and
+* shortens growth and decay by the same factor (the logic bench's crystal).
+.subckt crystal XI XO VSS imot=0 scale=1
 rm XI m1 30k
-lm m1 m2 6.7406k
-vkick m2 m3 pwl(0 {imot/(2*3.14159265*32768*3.5f)} 10n {imot/(2*3.14159265*32768*3.5f)} 20n 0)
-cm m3 XO 3.5f
+lm m1 m2 {6.7406k / scale}
+vkick m2 m3 pwl(0 {imot/(2*3.14159265*32768*3.5f*scale)} 10n {imot/(2*3.14159265*32768*3.5f*scale)} 20n 0)
+cm m3 XO {3.5f * scale}
 c0 XI XO 1.5p
 cxi XI VSS 6p
 cxo XO VSS 6p

@@ -55,6 +55,7 @@ module duty_cycle_checker #(
     task automatic fail(input string what);
         failures++;
         $display("checker: failure at cycle %0d, %.3f ms: %s", cycle, $realtime * 1.0e-6, what);
+        $fflush();
     endtask
 
     function automatic string name(input logic [2:0] value);
@@ -342,6 +343,9 @@ module duty_cycle_checker #(
             $display("%snd = %0d", prefix, decay_count);
             $display("%sng = %0d", prefix, grow_count);
             $display("%sfailures = %0d", prefix, failures);
+
+            // Under d_cosim nothing flushes Icarus's output when ngspice ends
+            $fflush();
         end
 
 endmodule

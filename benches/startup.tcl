@@ -1,0 +1,69 @@
+# startup: from 1 mV on XI to the first full-swing CLK edge, model with the logic
+
+lappend auto_path [file join [pwd] tcl]
+package require measure
+source [file join [pwd] model fit.tcl]
+
+set model [fit::small_signal]
+set model [fit::large_signal $model]
+set model [fit::xi_load $model]
+set model [fit::buffer $model]
+fit::report $model
+
+# Trapezoidal steps of at most 0.5 us (61 a period). Gear at 0.1 us would add 6 kOhm.
+set length 2.5
+set settings {10u 0.5u}
+puts "simulated_s = $length"
+puts "max_step_us = 0.5"
+puts "integration_loss_kohm = [format %.3g [fit::integration_loss startup_loss $settings]]"
+
+# The deck, with the motional current that puts 1 mV on XI. The estimate from the pins'
+# capacitances misses the amplifier's own gain to XO, so a 0.2 ms run scales it.
+proc startup_deck {model imot length settings} {
+    return "
+.include [file join $fit::root benches crystal.sp]
+vdda vdda 0 {vdd}
+vddh vddh 0 {vddh}
+vreset reset_n 0 pwl(0 0 10u 0 10.1u {vddh})
+vmode mode 0 0
+xq xi xo 0 crystal imot=[format %.6g $imot]
+[fit::amplifier_card $model]
+[fit::stand_ins $model]
+[fit::logic_card build/rtl/duty_cycle_fsm.vvp]
+[fit::envelope_card $model]
+.control
+set num_threads=1
+save v(xi) v(clk_v) v(envelope)
+tran [lindex $settings 0] $length 0 [lindex $settings 1]
+meas tran start_high max v(xi) from=10u to=130u
+meas tran start_low min v(xi) from=10u to=130u
+let start_mv = 1000 * (start_high - start_low) / 2
+print start_mv
+"
+}
+
+set imot [fit::motional_current $model 1e-3]
+set trial [fit::figures [fit::spice startup_trial "[startup_deck $model $imot 0.2m $settings]\n.endc"] start_mv]
+set imot [expr {$imot / [dict get $trial start_mv]}]
+
+set deck "[startup_deck $model $imot $length $settings]
+meas tran first_edge_s when v(clk_v)=0.5 cross=1
+print first_edge_s
+
+* working amplitude over the last 50 ms, and its rise over the 100 ms before
+meas tran working avg v(envelope) from=[expr {$length - 0.05}] to=$length
+meas tran earlier avg v(envelope) from=[expr {$length - 0.15}] to=[expr {$length - 0.1}]
+let working_mv = 1000 * working
+let working_rise_pct = 100 * (working / earlier - 1)
+let ninety = 0.9 * working
+meas tran ninety_s when v(envelope)=\$&ninety rise=1
+print working_mv working_rise_pct ninety_s
+* the envelope on the 10 us grid, for the datasheet's start-up curve
+linearize v(envelope)
+write startup.raw v(envelope)
+.endc
+"
+set figures [fit::figures [fit::spice startup $deck] {start_mv first_edge_s working_mv working_rise_pct ninety_s}]
+foreach name {start_mv first_edge_s working_mv working_rise_pct ninety_s} {
+    puts "$name = [dict get $figures $name]"
+}

@@ -1,0 +1,642 @@
+# Fits the amp_core model and the XSPICE stand-ins to the transistors at one corner
+
+namespace eval fit {
+    variable root [pwd]
+    variable dir $::env(SIGNOFF_DIR)
+    variable omega [expr {2 * acos(-1) * 32768.0}]
+}
+
+proc fit::fail {message} {
+    puts stderr "fit: $message"
+    exit 1
+}
+
+# Runs one deck in the bench's folder, on the corner's models and the netlist that
+# signoff simulates (the extracted amp_core), and returns its log.
+proc fit::spice {name body} {
+    variable dir
+    set deck [file join $dir $name.sp]
+    set channel [open $deck w]
+    puts $channel "* $name"
+    puts $channel ".include $::env(SIGNOFF_HEADER)"
+    if {[info exists ::env(SIGNOFF_NETLIST)] && [file exists $::env(SIGNOFF_NETLIST)]} {
+        puts $channel ".include $::env(SIGNOFF_NETLIST)"
+    }
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $name.sp -o $name.log >& $name.out} message]
+    cd $here
+    if {![file exists $log]} {
+        fail "$name: ngspice did not run: $message"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+
+    # the same lines that void a plain deck's run
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error: measure|failed!} $line]} continue
+        if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such command|unable to open|undefined parameter} $line]} {
+            fail "$name: $line (see [file join $dir $name.log])"
+        }
+    }
+    if {$status} {
+        fail "$name: ngspice stopped: $message (see $log)"
+    }
+    return $text
+}
+
+# Figures printed as "name = value"; each name in wanted must be there.
+proc fit::figures {text wanted} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value]
+            && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    foreach name $wanted {
+        if {![dict exists $figures $name]} {
+            fail "no figure $name was printed"
+        }
+    }
+    return $figures
+}
+
+# A plain deck of the project without its title and its own copy of the kit's cells,
+# so that it runs under the header and netlist above.
+proc fit::plain_deck {path} {
+    variable root
+    set channel [open [file join $root $path]]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set body {}
+    foreach line $lines {
+        if {[string match -nocase ".end" [string trim $line]]} break
+        lappend body [string map [list \$ROOT $root] $line]
+    }
+    return [join $body \n]
+}
+
+# Supplies, bias and controls of amp_core at code 011, as the macro sees them
+proc fit::amp_fixture {} {
+    return {
+vdda vdda 0 {vdd}
+vddh vddh 0 {vddh}
+ibias vddh ibias 2n
+rbias vddh ibias 10G
+ven en_src 0 {vddh}
+ren en_src en 10k
+vsettle settle 0 0
+xamp xi xo ibias en 0 vddh vddh settle vdda vddh 0 amp_core
+}
+}
+
+# Small signal: a 1 A AC current into XI and then into XO gives the impedance matrix,
+# whose inverse gives the admittances. EN high, then low for the keeper's share.
+proc fit::small_signal {} {
+    variable omega
+    set body [amp_fixture]
+    append body {
+iac_xi 0 xi dc 0 ac 1
+iac_xo 0 xo dc 0 ac 0
+
+.control
+set num_threads=1
+* amp_core settles in a few milliseconds; 20 ms of transient gives its operating point
+optran 1 1 1 1u 20m 0
+op
+let vq_xi = v(xi)
+let vq_xo = v(xo)
+print vq_xi vq_xo
+}
+    # ngspice names the AC plots ac1 to ac4 in the order they run
+    set plot 1
+    foreach state {high low} {
+        if {$state eq "low"} {
+            append body "alter ven dc=0\n"
+        }
+        set into_xo [expr {$plot + 1}]
+        append body "
+alter @iac_xi\[acmag\]=1
+alter @iac_xo\[acmag\]=0
+ac lin 1 32768 32768
+alter @iac_xi\[acmag\]=0
+alter @iac_xo\[acmag\]=1
+ac lin 1 32768 32768
+let z11 = ac$plot.v(xi)
+let z21 = ac$plot.v(xo)
+let z12 = ac$into_xo.v(xi)
+let z22 = ac$into_xo.v(xo)
+let det = z11 * z22 - z12 * z21
+"
+        incr plot 2
+        foreach {y expression} {y11 z22/det y12 -z12/det y21 -z21/det y22 z11/det} {
+            append body "let ${y}_re_$state = real($expression)\nlet ${y}_im_$state = imag($expression)\n"
+            append body "print ${y}_re_$state ${y}_im_$state\n"
+        }
+    }
+    append body ".endc\n"
+    set names {vq_xi vq_xo}
+    foreach state {high low} {
+        foreach y {y11 y12 y21 y22} {
+            lappend names ${y}_re_$state ${y}_im_$state
+        }
+    }
+    set f [figures [spice fit_small_signal $body] $names]
+
+    # Y12 = -(gfb + jw cfb), Y11 = gin + gfb + jw (cin + cfb),
+    # Y21 = gm - gfb - jw cfb, Y22 = gout + gfb + jw (cout + cfb)
+    set cfb [expr {-[dict get $f y12_im_high] / $omega}]
+    set gfb [expr {-[dict get $f y12_re_high]}]
+    if {$gfb <= 0} {
+        fail "the feedback pseudo-resistor reads [expr {1 / $gfb}] Ohm, not positive"
+    }
+    set gm [expr {[dict get $f y21_re_high] + $gfb}]
+    set gm_low [expr {[dict get $f y21_re_low] + $gfb}]
+    set model [dict create \
+        gm $gm \
+        gout [expr {max(0.0, [dict get $f y22_re_high] - $gfb)}] \
+        gin [expr {max(0.0, [dict get $f y11_re_high] - $gfb)}] \
+        rfb [expr {1 / $gfb}] \
+        cin [expr {[dict get $f y11_im_high] / $omega - $cfb}] \
+        cout [expr {[dict get $f y22_im_high] / $omega - $cfb}] \
+        cfb $cfb \
+        vq [dict get $f vq_xi] \
+        vq_xo [dict get $f vq_xo] \
+        keep [expr {min(1.0, max(0.0, $gm_low / $gm))}] \
+        vdda $::env(SIGNOFF_VDD) \
+        vddh $::env(SIGNOFF_VDDH)]
+    if {$gm <= 0} {
+        fail "the transconductance reads $gm S at code 011"
+    }
+    return $model
+}
+
+# Fundamental of a tanh transconductance's output current over its input amplitude
+proc fit::large_signal_gm {gm isat amplitude} {
+    set steps 256
+    set sum 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set phase [expr {2 * acos(-1) * ($k + 0.5) / $steps}]
+        set sum [expr {$sum + $isat * tanh($gm * $amplitude * sin($phase) / $isat) * sin($phase)}]
+    }
+    return [expr {2.0 * $sum / $steps / $amplitude}]
+}
+
+# Supply current with EN high and low, then the fundamental of the output current
+# under a sine on XI stepped through the working range, with XO held at its DC level.
+proc fit::large_signal {model} {
+    set amplitudes {0.01 0.02 0.04 0.06 0.1 0.15 0.2}
+    set vq_xi [dict get $model vq]
+    set step 2e-3
+    set start 6e-3
+
+    # XI's source: the sine's amplitude steps at each multiple of step from start
+    set envelope 0
+    set previous 0
+    set t $start
+    foreach amplitude $amplitudes {
+        append envelope " + (time >= $t ? [expr {$amplitude - $previous}] : 0)"
+        set previous $amplitude
+        set t [expr {$t + $step}]
+    }
+    set stop $t
+
+    set body [string map {"ven en_src 0 {vddh}" "ven en_src 0 pwl(0 {vddh} 2m {vddh} 2.001m 0 4m 0 4.001m {vddh})"} [amp_fixture]]
+    append body "
+bxi xi 0 v = $vq_xi + v(shift) + ($envelope) * sin(6.283185307 * 32768 * time)
+vxo xo 0 dc [dict get $model vq_xo]
+
+* In the oscillator nothing but capacitance and the pseudo-resistor loads XO, so the
+* amplifier's mean output current is zero and XI's mean rises with the amplitude.
+* A servo does the same here: it filters the current into XO (0.2 ms) and moves XI's
+* mean until that current's average is zero (loop time constant near 0.5 ms, from
+* a PMOS transconductance near 0.3 uS). It starts once EN is back high.
+bsense sensed 0 v = i(vxo) * 1e6
+rsense sensed filtered 200k
+csense filtered 0 1n
+bservo 0 shift i = (time > 4.5m ? v(filtered) * 6.6e3 : 0)
+cservo shift 0 1
+.option method=gear
+.control
+set num_threads=1
+save i(vdda) i(vxo) v(shift)
+tran 0.1u $stop 0 0.2u
+meas tran ion avg i(vdda) from=1m to=2m
+meas tran ioff avg i(vdda) from=3.5m to=4m
+let ion_a = -ion
+let ioff_a = -ioff
+print ion_a ioff_a
+meas tran shift_end find v(shift) at=$stop
+let xi_shift_mv = 1000 * shift_end
+print xi_shift_mv
+let sine = i(vxo) * sin(6.283185307 * 32768 * time)
+"
+    # the in-phase part over the last 16 cycles of each step
+    set names {ion_a ioff_a}
+    set t $start
+    set k 0
+    foreach amplitude $amplitudes {
+        set to [expr {$t + floor($step * 32768) / 32768.0}]
+        set from [expr {$to - 16 / 32768.0}]
+        append body "meas tran s$k integ sine from=$from to=$to\nlet i1_$k = 2 * s$k / [expr {$to - $from}]\nprint i1_$k\n"
+        lappend names i1_$k
+        set t [expr {$t + $step}]
+        incr k
+    }
+    append body ".endc\n"
+    set f [figures [spice fit_large_signal $body] $names]
+
+    # Gm(A) = -I1 / A + gfb, as the feedback pseudo-resistor carries XI's sine into XO
+    set gfb [expr {1 / [dict get $model rfb]}]
+    set measured {}
+    set k 0
+    foreach amplitude $amplitudes {
+        lappend measured $amplitude [expr {-[dict get $f i1_$k] / $amplitude + $gfb}]
+        incr k
+    }
+
+    # Isat by golden-section search on the relative error, in log(Isat)
+    set gm [dict get $model gm]
+    set low [expr {log(0.02 * $gm * 0.01)}]
+    set high [expr {log(10 * $gm * 0.2)}]
+    set ratio [expr {(sqrt(5) - 1) / 2}]
+    for {set i 0} {$i < 60} {incr i} {
+        set a [expr {$high - $ratio * ($high - $low)}]
+        set b [expr {$low + $ratio * ($high - $low)}]
+        if {[isat_error $gm [expr {exp($a)}] $measured] < [isat_error $gm [expr {exp($b)}] $measured]} {
+            set high $b
+        } else {
+            set low $a
+        }
+    }
+    dict set model isat [expr {exp(($low + $high) / 2)}]
+    dict set model ion [dict get $f ion_a]
+    dict set model ioff [dict get $f ioff_a]
+    dict set model gm_steps $measured
+    return $model
+}
+
+proc fit::isat_error {gm isat measured} {
+    set error 0.0
+    foreach {amplitude value} $measured {
+        set error [expr {$error + (([large_signal_gm $gm $isat $amplitude] - $value) / $value) ** 2}]
+    }
+    return $error
+}
+
+# The other blocks' load on XI (comparators, clock buffer): the difference between
+# the admittance at XI with and without them, at the amplifier's operating point.
+proc fit::xi_load {model} {
+    variable omega
+    set vq [dict get $model vq]
+    set body "
+vdda vdda 0 {vdd}
+vddh vddh 0 {vddh}
+ibias vddh ibias 2n
+rbias vddh ibias 10G
+vsettle settle 0 0
+vcmp_en cmp_en 0 0
+vxi xi 0 dc $vq ac 1
+xcmp_lo xi cmp_lo cmp_en settle ibias vddh 0 comparator_lo
+xcmp_hi xi cmp_hi cmp_en settle ibias vddh 0 comparator_hi
+xbuf xi clk_low ibias settle vdda 0 clock_buffer
+xshift clk_low clk vdda vddh 0 level_shifter
+cclk clk 0 20f
+.control
+set num_threads=1
+optran 1 1 1 1u 20m 0
+ac lin 1 32768 32768
+let y = -i(vxi)
+let load_c = imag(y) / [expr {$omega}]
+print load_c
+.endc
+"
+    set f [figures [spice fit_xi_load $body] {load_c}]
+    dict set model load_c [dict get $f load_c]
+    return $model
+}
+
+# Comparator thresholds above XI's mean and their coupling time constants, from the
+# project's trip and coupling decks; their VDDH current with CMP_EN high and low.
+proc fit::comparators {model} {
+    set trip [figures [spice fit_trip [plain_deck benches/trip.sp]] {lo_mv hi_mv}]
+    set coupling [figures [spice fit_coupling [plain_deck benches/coupling.sp]] {lo_tau_ms hi_tau_ms}]
+    set vq [dict get $model vq]
+    set body "
+.include \$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+vddh vddh 0 {vddh}
+vcmp vcmp 0 {vddh}
+ibias vddh ibias 2n
+rbias vddh ibias 10G
+vsettle settle 0 0
+vcmp_en cmp_en 0 pwl(0 {vddh} 1m {vddh} 1.001m 0)
+rxi xs xi 30k
+vxi xs 0 $vq
+cxi xi 0 6p
+xcmp_lo xi cmp_lo cmp_en settle ibias vcmp 0 comparator_lo
+xcmp_hi xi cmp_hi cmp_en settle ibias vcmp 0 comparator_hi
+xllo ylo cmp_lo vddh 0 sg13g2_inv_1
+xlhi yhi cmp_hi vddh 0 sg13g2_inv_1
+.option method=gear
+.control
+set num_threads=1
+save i(vcmp)
+tran 1u 2m 0 5u
+meas tran ion avg i(vcmp) from=0.5m to=1m
+meas tran ioff avg i(vcmp) from=1.5m to=2m
+let cmp_on_a = -ion
+let cmp_off_a = -ioff
+print cmp_on_a cmp_off_a
+.endc
+"
+    set current [figures [spice fit_comparator_current $body] {cmp_on_a cmp_off_a}]
+    foreach name {lo_mv hi_mv} {
+        dict set model $name [dict get $trip $name]
+    }
+    foreach name {lo_tau_ms hi_tau_ms} {
+        dict set model $name [dict get $coupling $name]
+    }
+    foreach name {cmp_on_a cmp_off_a} {
+        dict set model $name [dict get $current $name]
+    }
+    return $model
+}
+
+# Clock buffer and level shifter: XI's sine grows by 0.2 mV a cycle from 0.4 ms, once
+# the buffer's bias has settled, and then holds at 10 mV. The first full-swing CLK edge
+# gives the smallest amplitude, and the held part the delay and the supply currents.
+proc fit::buffer {model} {
+    set vq [dict get $model vq]
+    set start 0.4e-3
+    set growth 2e-4
+    set hold 0.01
+    set held [expr {$start + $hold / $growth / 32768.0}]
+    set stop [expr {$held + 0.6e-3}]
+    set body "
+.include \$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+vbuf vddl_buf 0 {vdd}
+vlsl vddl_ls 0 {vdd}
+vlsh vddh_ls 0 {vddh}
+vhigh vddh 0 {vddh}
+ibias vddh nbias 2n
+ribias vddh nbias 10g
+vamp vdda 0 {vdd}
+xamp amp_xi amp_xo nbias vddh 0 vddh vddh settle vdda vddh 0 amp_core
+camp_xi amp_xi 0 6p
+camp_xo amp_xo 0 6p
+vsettle settle_in 0 pulse({vddh} 0 50u 20n 20n 1 2)
+xsettle settle settle_in vddh 0 sg13g2_buf_1
+bxs xs 0 v = $vq + (time > $start ? min($hold, $growth * 32768 * (time - $start)) : 0) * sin(6.283185307 * 32768 * (time - $start))
+rxi xs xi 30k
+cxi xi 0 6p
+xbuf xi clkl nbias settle vddl_buf 0 clock_buffer
+xls clkl clk vddl_ls vddh_ls 0 level_shifter
+xroot root_out clk vddh 0 sg13g2_buf_1
+cwire clk 0 17f
+* the clock_duty bench's settings: with chgtol 1e-15 and 0.5 us steps the run stopped
+* on the idle amplifier's sink node
+.option method=gear abstol=1e-13 chgtol=1e-16
+.control
+set num_threads=1
+save v(clk) v(xi) v(vddh) i(vbuf) i(vlsl) i(vlsh)
+tran 20n $stop 0 250n
+let vh = mean(v(vddh))
+let high = 0.9 * vh
+let low = 0.1 * vh
+let half = 0.5 * vh
+let t_high = -1
+let t_low = -1
+meas tran t_high when v(clk)=\$&high rise=1 from=$start
+meas tran t_low when v(clk)=\$&low fall=1 from=$start
+if (t_high < 0) | (t_low < 0)
+  echo \"fit: no full-swing CLK edge below $hold V of amplitude\"
+else
+* the later of the two first crossings is a full swing
+  let t_edge = t_high
+  if t_low > t_high
+    let t_edge = t_low
+  end
+  let amin_mv = 1000 * $growth * floor((t_edge - $start) * 32768)
+  print amin_mv
+end
+let t_xi = -1
+let t_clk = -1
+let t_from = $held + 0.2m
+meas tran t_xi when v(xi)=$vq rise=1 from=\$&t_from
+meas tran t_clk when v(clk)=\$&half rise=1 from=\$&t_xi
+let delay_s = t_clk - t_xi
+print delay_s
+let t_to = t_from + 16 / 32768
+meas tran ibuf avg i(vbuf) from=\$&t_from to=\$&t_to
+meas tran ilsl avg i(vlsl) from=\$&t_from to=\$&t_to
+meas tran ilsh avg i(vlsh) from=\$&t_from to=\$&t_to
+let buffer_low_a = -ibuf - ilsl
+let buffer_high_a = -ilsh
+print buffer_low_a buffer_high_a
+.endc
+"
+    set f [figures [spice fit_buffer $body] {amin_mv delay_s buffer_low_a buffer_high_a}]
+
+    # A delay beyond half a period is counted from XI's falling crossing, with CLK inverted
+    set half_period [expr {0.5 / 32768}]
+    set delay [dict get $f delay_s]
+    dict set model clk_inverted [expr {$delay > $half_period}]
+    if {$delay > $half_period} {
+        set delay [expr {$delay - $half_period}]
+    }
+    dict set model clk_delay $delay
+    foreach name {amin_mv buffer_low_a buffer_high_a} {
+        dict set model $name [dict get $f $name]
+    }
+    return $model
+}
+
+# All of the fits
+proc fit::all {} {
+    set model [small_signal]
+    set model [large_signal $model]
+    set model [xi_load $model]
+    set model [comparators $model]
+    return [buffer $model]
+}
+
+proc fit::report {model} {
+    foreach name {gm gout gin rfb cin cout cfb vq keep isat ion ioff load_c
+                  lo_mv hi_mv lo_tau_ms hi_tau_ms cmp_on_a cmp_off_a amin_mv clk_delay
+                  clk_inverted buffer_low_a buffer_high_a} {
+        if {[dict exists $model $name]} {
+            puts "fit_$name = [format %.6g [dict get $model $name]]"
+        }
+    }
+}
+
+# SPICE lines of the model: the amplifier, the load on XI and, for runs with the logic,
+# the stand-ins. Nodes: xi xo vdda en (analog); clk cmp_lo cmp_hi cmp_en_d en_d (digital).
+proc fit::amplifier_card {model} {
+    set parameters {}
+    foreach name {gm gout gin rfb cin cout cfb vq isat keep ion ioff} {
+        if {[dict exists $model $name]} {
+            lappend parameters "$name=[format %.6g [dict get $model $name]]"
+        }
+    }
+    return "
+.model amp_model amp_core_model [join $parameters { }] ven={0.5*vddh}
+namp xi xo en vdda 0 amp_model
+cload xi 0 [format %.6g [dict get $model load_c]]
+"
+}
+
+proc fit::stand_ins {model} {
+    set vq [dict get $model vq]
+    set amin [expr {[dict get $model amin_mv] / 1000.0}]
+    set clock_gate [expr {[dict get $model clk_inverted] ? "d_inverter" : "d_buffer"}]
+    set text "
+* the stand-ins take XI's mean from a copy of XI, which they do not load
+bxi_copy xi_copy 0 v = v(xi)
+.model tie_low d_pulldown
+.model tie_high d_pullup
+"
+    if {[dict exists $model lo_mv]} {
+        append text "
+* comparators: XI above its mean, the mean taken with the input coupling's time constant
+rlo_mean xi_copy lo_mean 1G
+clo_mean lo_mean 0 [format %.6g [expr {[dict get $model lo_tau_ms] * 1e-12}]]
+rhi_mean xi_copy hi_mean 1G
+chi_mean hi_mean 0 [format %.6g [expr {[dict get $model hi_tau_ms] * 1e-12}]]
+blo_level lo_level 0 v = 0.5 * (1 + tanh((v(xi) - v(lo_mean) - [format %.6g [expr {[dict get $model lo_mv] / 1000.0}]]) / 1e-4))
+bhi_level hi_level 0 v = 0.5 * (1 + tanh((v(xi) - v(hi_mean) - [format %.6g [expr {[dict get $model hi_mv] / 1000.0}]]) / 1e-4))
+acmp_bridge \[lo_level hi_level\] \[lo_raw hi_raw\] level_bridge
+alo_gate \[lo_raw cmp_en_d\] cmp_lo compare_gate
+ahi_gate \[hi_raw cmp_en_d\] cmp_hi compare_gate
+.model compare_gate d_and(rise_delay=1n fall_delay=1n)
+
+"
+    } else {
+        append text "
+* comparators held low: this run never enables them
+acmp_tie_lo cmp_lo tie_low
+acmp_tie_hi cmp_hi tie_low
+"
+    }
+    append text "
+* clock buffer: a latch set and reset by XI's swing about its mean, so that it gives
+* edges only once the amplitude exceeds the smallest one
+rclk_mean xi_copy clk_mean 1G
+cclk_mean clk_mean 0 0.5p
+bclk_set clk_set_level 0 v = 0.5 * (1 + tanh((v(xi) - v(clk_mean) - $amin) / 1e-4))
+bclk_reset clk_reset_level 0 v = 0.5 * (1 + tanh((v(clk_mean) - v(xi) - $amin) / 1e-4))
+aclk_bridge \[clk_set_level clk_reset_level\] \[clk_set clk_reset\] level_bridge
+aclk_tie clk_tie tie_low
+aclk_high clk_enable tie_high
+aclk_latch clk_set clk_reset clk_enable clk_tie clk_tie clk_raw clk_raw_n clock_latch
+.model clock_latch d_srlatch(sr_delay=1n enable_delay=1n set_delay=1n reset_delay=1n ic=0 rise_delay=1n fall_delay=1n)
+aclk_gate clk_raw clk clock_stage
+.model clock_stage $clock_gate\(rise_delay=[format %.6g [dict get $model clk_delay]] fall_delay=[format %.6g [dict get $model clk_delay]]\)
+.model level_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
+
+* EN to the amplifier's pin, with a kit cell's edge
+aen_bridge \[en_d\] \[en\] en_dac
+.model en_dac dac_bridge(out_low=0 out_high={vddh} out_undef={0.5*vddh} t_rise=1n t_fall=1n)
+"
+    return $text
+}
+
+# The state machine in Icarus through d_cosim, with RESET_N and MODE from the bench's
+# analog sources reset_n and mode. A checked build takes one more input, done.
+proc fit::logic_card {vvp {extra_inputs {}}} {
+    variable root
+    return "
+areset_bridge \[reset_n mode\] \[reset_d mode_d\] pin_bridge
+.model pin_bridge adc_bridge(in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=1n fall_delay=1n)
+alogic \[clk reset_d mode_d cmp_lo cmp_hi $extra_inputs\] \[en_d cmp_en_d settle_n_d\] fsm_logic
+.model fsm_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root $vvp]\"\] delay=300p
+aen_out \[en_d cmp_en_d clk\] \[en_v cmp_en_v clk_v\] unit_dac
+.model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
+"
+}
+
+# Loss that an integration setting adds to the bare crystal: its decay rate over 20 ms
+# as a series resistance, less the 30 kOhm ESR
+proc fit::integration_loss {name settings {scale 1}} {
+    set lm [expr {6.7406e3 / $scale}]
+    set deck "
+.include [file join $fit::root benches crystal.sp]
+xq xi xo 0 crystal imot=80n scale=$scale
+rxi xi 0 1e12
+rxo xo 0 1e12
+.control
+set num_threads=1
+save i(v.xq.vkick)
+tran [lindex $settings 0] 20m 0 [lindex $settings 1]
+meas tran early_max max i(v.xq.vkick) from=0.5m to=1.5m
+meas tran early_min min i(v.xq.vkick) from=0.5m to=1.5m
+meas tran late_max max i(v.xq.vkick) from=18.5m to=19.5m
+meas tran late_min min i(v.xq.vkick) from=18.5m to=19.5m
+let ratio = (late_max - late_min) / (early_max - early_min)
+let added_kohm = -2 * $lm * ln(ratio) / 18m / 1e3 - 30
+print added_kohm
+.endc
+"
+    return [dict get [figures [spice $name $deck] added_kohm] added_kohm]
+}
+
+# Amplitude on XI at which the fitted model just sustains the crystal: the large-signal
+# transconductance falls until the negative resistance equals the ESR. Rneg is taken
+# as proportional to the transconductance, from the pins' capacitances.
+proc fit::working_amplitude {model} {
+    variable omega
+    set c1 [expr {6e-12 + [dict get $model cin] + [dict get $model load_c]}]
+    set c2 [expr {6e-12 + [dict get $model cout]}]
+    set c0 [expr {1.5e-12 + [dict get $model cfb]}]
+    set per_siemens [expr {$c1 * $c2 / ($omega * ($c0 * $c1 + $c0 * $c2 + $c1 * $c2)) ** 2}]
+    set target [expr {30e3 / $per_siemens}]
+    set gm [dict get $model gm]
+    set isat [dict get $model isat]
+    if {$gm <= $target} {
+        fail "the model cannot sustain the crystal: gm [format %.3g $gm] S against [format %.3g $target] S"
+    }
+    set low 1e-4
+    set high 2.0
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[large_signal_gm $gm $isat $middle] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Motional current that puts a given amplitude on XI: the branch sees C0 beside the
+# pins' two capacitances in series, and XI takes C2 / (C1 + C2) of the swing.
+proc fit::motional_current {model amplitude {scale 1}} {
+    variable omega
+    set c1 [expr {6e-12 + [dict get $model cin] + [dict get $model load_c]}]
+    set c2 [expr {6e-12 + [dict get $model cout]}]
+    set c0 [expr {1.5e-12 + [dict get $model cfb]}]
+    set series [expr {$c1 * $c2 / ($c1 + $c2) + $c0}]
+    return [expr {$amplitude * $omega * $series * ($c1 + $c2) / $c2}]
+}
+
+# XI's amplitude about the model's bias point by quadrature demodulation, low-passed
+# at 1 ms, as node envelope
+proc fit::envelope_card {model} {
+    set vq [format %.6g [dict get $model vq]]
+    return "
+benv_i env_i 0 v = (v(xi) - $vq) * sin(6.283185307 * 32768 * time)
+benv_q env_q 0 v = (v(xi) - $vq) * cos(6.283185307 * 32768 * time)
+renv_i env_i env_il 1Meg
+cenv_i env_il 0 1n
+renv_q env_q env_ql 1Meg
+cenv_q env_ql 0 1n
+benv envelope 0 v = 2 * sqrt(v(env_il) ^ 2 + v(env_ql) ^ 2)
+"
+}
