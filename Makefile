@@ -86,11 +86,15 @@ clean:
 # Comparator runs outside CI (results in the design notes, Comparators)
 REVIEW_RUNS := runs/outside.toml
 
-.PHONY: amplitude-steps trip-200 threshold-graze trip-crossings
+.PHONY: amplitude-steps trip-200 threshold-graze trip-crossings duty-codes
 
 # trip points against XI's true mean, amplifier and crystal, about 20 minutes a corner
 amplitude-steps:
 	$(SIGNOFF) sim $(REVIEW_RUNS) amplitude_steps --schematic --corner slow_cold,fast_hot,typical -j 2 --out build/signoff/amplitude_steps
+
+# duty-cycled power at codes 001 and 111, model, typical (about 10 minutes)
+duty-codes: rtl model layout
+	$(SIGNOFF) sim $(REVIEW_RUNS) duty_cycled_001 duty_cycled_111 --corner typical -j 2 --out build/signoff/duty_codes
 
 # 200 mismatch samples of the trip difference at typical
 trip-200:

@@ -4,6 +4,12 @@ lappend auto_path [file join [pwd] tcl]
 package require measure
 source [file join [pwd] model fit.tcl]
 
+# a leg code other than 011 as the argument, for the runs outside CI
+if {$argc > 0} {
+    set fit::code [lindex $argv 0]
+}
+puts "code = $fit::code"
+
 set model [fit::small_signal]
 set model [fit::large_signal $model]
 set model [fit::xi_load $model]
@@ -18,19 +24,21 @@ puts "simulated_s = $length"
 puts "max_step_us = 0.5"
 puts "integration_loss_kohm = [format %.3g [fit::integration_loss duty_cycled_loss $settings]]"
 
-# The crystal starts at the model's own working amplitude, and MODE rises after 20 ms
-# of continuous running (entry from the working amplitude).
+# MODE rises after 20 ms of continuous running at the model's working amplitude, where
+# both comparators fire in every cycle. The motional current estimated from the pins'
+# capacitances misses the amplifier's gain to XO, so a 0.2 ms trial run scales it.
 set working [fit::working_amplitude $model]
 puts "working_mv = [format %.4g [expr {1000 * $working}]]"
 set mode_time 20m
 
-set deck "
+proc duty_deck {model imot length settings mode_time} {
+    return "
 .include [file join $fit::root benches crystal.sp]
 vdda vdda 0 {vdd}
 vddh vddh 0 {vddh}
 vreset reset_n 0 pwl(0 0 10u 0 10.1u {vddh})
 vmode mode 0 pwl(0 0 $mode_time 0 [expr {[string trimright $mode_time m] + 0.001}]m {vddh})
-xq xi xo 0 crystal imot=[format %.6g [fit::motional_current $model $working]]
+xq xi xo 0 crystal imot=[format %.6g $imot]
 [fit::amplifier_card $model]
 [fit::stand_ins $model]
 [fit::logic_card build/rtl/duty_cycle_fsm.vvp]
@@ -38,25 +46,53 @@ xq xi xo 0 crystal imot=[format %.6g [fit::motional_current $model $working]]
 set num_threads=1
 save v(xi) i(vdda) v(vdda) v(en_v) v(cmp_en_v)
 tran [lindex $settings 0] $length 0 [lindex $settings 1]
+meas tran start_high max v(xi) from=10u to=130u
+meas tran start_low min v(xi) from=10u to=130u
+let start_mv = 1000 * (start_high - start_low) / 2
+print start_mv
+"
+}
+
+set imot [fit::motional_current $model $working]
+set trial [fit::figures [fit::spice duty_cycled_trial "[duty_deck $model $imot 0.2m $settings $mode_time]\n.endc"] start_mv]
+set imot [expr {$imot * 1000 * $working / [dict get $trial start_mv]}]
+
+set deck "[duty_deck $model $imot $length $settings $mode_time]
+meas tran entry_high max v(xi) from=19m to=20m
+meas tran entry_low min v(xi) from=19m to=20m
+let mode_entry_mv = 1000 * (entry_high - entry_low) / 2
+print mode_entry_mv
 * the model's currents are steps, so a 10 us grid keeps the averages
 linearize i(vdda) v(en_v) v(cmp_en_v)
 write duty_cycled.raw i(vdda) v(en_v) v(cmp_en_v)
 .endc
 "
-fit::spice duty_cycled $deck
+set entry [fit::figures [fit::spice duty_cycled $deck] mode_entry_mv]
+puts "mode_entry_mv = [format %.4g [dict get $entry mode_entry_mv]]"
 set raw [measure::read_raw [file join $fit::dir duty_cycled.raw]]
 
 # Whole periods run from the start of one ON to the start of a later one. The first
 # rising EN edge after MODE rises ends DECAY, the second starts the first ON.
 set rising [measure::crossings $raw v(en_v) 0.5 0.021 $length rising]
-if {[llength $rising] < 3} {
-    fit::fail "EN rose [llength $rising] times after MODE rose: no whole OFF and ON period"
-}
-set first [lindex $rising 1]
-set last [lindex $rising end]
-set periods [expr {[llength $rising] - 2}]
+set falling [measure::crossings $raw v(en_v) 0.5 0.021 $length falling]
 set vdda [dict get $model vdda]
-set average [measure::average_power $raw $vdda i(vdda) v(en_v) 0.5 [expr {$first - 1e-6}] [expr {$last + 1e-6}]]
+if {[llength $rising] >= 12} {
+    set first [lindex $rising 1]
+    set last [lindex $rising end]
+    set periods [expr {[llength $rising] - 2}]
+    set average [measure::average_power $raw $vdda i(vdda) v(en_v) 0.5 [expr {$first - 1e-6}] [expr {$last + 1e-6}]]
+} elseif {[llength $rising] > 0 && [lindex $rising end] > [lindex [concat 0 $falling] end]
+          && [lindex $rising end] < $length - 1.0} {
+    # EN held high for the last second or more: the machine stayed on after its
+    # measurement, so the average runs from the last rising edge to the end
+    set first [lindex $rising end]
+    set last $length
+    set periods 0
+    set average [expr {-$vdda * [measure::average $raw i(vdda) $first $last]}]
+    puts "duty_cycled: the state machine held EN high from [format %.3f $first] s to the end"
+} else {
+    fit::fail "EN rose [llength $rising] times after MODE rose, fewer than the first measurement and ten OFF and ON periods"
+}
 set continuous [expr {[dict get $model ion] * $vdda}]
 puts "periods = $periods"
 puts "measurement_end_s = [format %.4g $first]"

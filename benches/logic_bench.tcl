@@ -9,8 +9,8 @@ source [file join [pwd] model fit.tcl]
 set model [dict create \
     gm 6.264e-07 gout 1.236e-08 gin 1.404e-08 rfb 2.942e+08 \
     cin 3.419e-13 cout 1.435e-13 cfb 2.471e-14 vq 0.3323 keep 0.02235 \
-    isat 3.784e-08 ion 1.049e-08 ioff 2.828e-10 load_c 8.678e-13 \
-    lo_mv 40.0 hi_mv 60.0 lo_tau_ms 3.0 hi_tau_ms 3.0 \
+    isat 3.690e-08 ion 1.049e-08 ioff 2.828e-10 load_c 3.295e-13 \
+    lo_mv 46.25 hi_mv 67.25 lo_tau_ms 3.04 hi_tau_ms 3.06 \
     amin_mv 1.6 clk_delay 3.611e-06 clk_inverted 1]
 
 # Lm divided and Cm multiplied by 20 keep the frequency and the ESR and cut ND and NG
@@ -25,6 +25,7 @@ puts "max_step_us = 0.5"
 puts "integration_loss_kohm = [format %.3g [fit::integration_loss logic_loss $settings $scale]]"
 
 set working [fit::working_amplitude $model]
+puts "working_mv = [format %.4g [expr {1000 * $working}]]"
 set deck "
 .include [file join $fit::root benches crystal.sp]
 vdda vdda 0 {vdd}

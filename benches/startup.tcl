@@ -31,9 +31,15 @@ xq xi xo 0 crystal imot=[format %.6g $imot]
 [fit::stand_ins $model]
 [fit::logic_card build/rtl/duty_cycle_fsm.vvp]
 [fit::envelope_card $model]
+* the first CLK edge latched, so that only one event reaches the analog side
+afirst_high first_data tie_high
+afirst_low first_clear tie_low
+afirst first_data clk first_clear first_clear first_q first_qb first_latch
+.model first_latch d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0 rise_delay=1n fall_delay=1n)
+afirst_out \[first_q\] \[first_v\] unit_dac
 .control
 set num_threads=1
-save v(xi) v(clk_v) v(envelope)
+save v(xi) v(first_v) v(envelope)
 tran [lindex $settings 0] $length 0 [lindex $settings 1]
 meas tran start_high max v(xi) from=10u to=130u
 meas tran start_low min v(xi) from=10u to=130u
@@ -47,7 +53,7 @@ set trial [fit::figures [fit::spice startup_trial "[startup_deck $model $imot 0.
 set imot [expr {$imot / [dict get $trial start_mv]}]
 
 set deck "[startup_deck $model $imot $length $settings]
-meas tran first_edge_s when v(clk_v)=0.5 cross=1
+meas tran first_edge_s when v(first_v)=0.5 rise=1
 print first_edge_s
 
 * working amplitude over the last 50 ms, and its rise over the 100 ms before

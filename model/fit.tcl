@@ -4,6 +4,9 @@ namespace eval fit {
     variable root [pwd]
     variable dir $::env(SIGNOFF_DIR)
     variable omega [expr {2 * acos(-1) * 32768.0}]
+
+    # leg code of the amplifier that is fitted, CODE[2:0]
+    variable code 011
 }
 
 proc fit::fail {message} {
@@ -83,9 +86,14 @@ proc fit::plain_deck {path} {
     return [join $body \n]
 }
 
-# Supplies, bias and controls of amp_core at code 011, as the macro sees them
+# Supplies, bias and controls of amp_core at its code, as the macro sees them
 proc fit::amp_fixture {} {
-    return {
+    variable code
+    set pins {}
+    foreach bit [split $code ""] {
+        lappend pins [expr {$bit ? "vddh" : "0"}]
+    }
+    return [string map [list CODE_PINS [join $pins " "]] {
 vdda vdda 0 {vdd}
 vddh vddh 0 {vddh}
 ibias vddh ibias 2n
@@ -93,8 +101,8 @@ rbias vddh ibias 10G
 ven en_src 0 {vddh}
 ren en_src en 10k
 vsettle settle 0 0
-xamp xi xo ibias en 0 vddh vddh settle vdda vddh 0 amp_core
-}
+xamp xi xo ibias en CODE_PINS settle vdda vddh 0 amp_core
+}]
 }
 
 # Small signal: a 1 A AC current into XI and then into XO gives the impedance matrix,
@@ -194,7 +202,7 @@ proc fit::large_signal_gm {gm isat amplitude} {
 proc fit::large_signal {model} {
     set amplitudes {0.01 0.02 0.04 0.06 0.1 0.15 0.2}
     set vq_xi [dict get $model vq]
-    set step 2e-3
+    set step 1.5e-3
     set start 6e-3
 
     # XI's source: the sine's amplitude steps at each multiple of step from start
@@ -227,7 +235,7 @@ cservo shift 0 1
 .control
 set num_threads=1
 save i(vdda) i(vxo) v(shift)
-tran 0.1u $stop 0 0.2u
+tran 0.1u $stop 0 0.5u
 meas tran ion avg i(vdda) from=1m to=2m
 meas tran ioff avg i(vdda) from=3.5m to=4m
 let ion_a = -ion
@@ -303,6 +311,10 @@ ibias vddh ibias 2n
 rbias vddh ibias 10G
 vsettle settle 0 0
 vcmp_en cmp_en 0 0
+* amp_core on pins of its own, for the NBIAS reference that the others mirror
+xamp amp_xi amp_xo ibias vddh 0 vddh vddh settle vdda vddh 0 amp_core
+camp_xi amp_xi 0 6p
+camp_xo amp_xo 0 6p
 vxi xi 0 dc $vq ac 1
 xcmp_lo xi cmp_lo cmp_en settle ibias vddh 0 comparator_lo
 xcmp_hi xi cmp_hi cmp_en settle ibias vddh 0 comparator_hi
@@ -332,10 +344,14 @@ proc fit::comparators {model} {
     set body "
 .include \$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vddh vddh 0 {vddh}
+vdda vdda 0 {vdd}
 vcmp vcmp 0 {vddh}
 ibias vddh ibias 2n
 rbias vddh ibias 10G
 vsettle settle 0 0
+xamp amp_xi amp_xo ibias vddh 0 vddh vddh settle vdda vddh 0 amp_core
+camp_xi amp_xi 0 6p
+camp_xo amp_xo 0 6p
 vcmp_en cmp_en 0 pwl(0 {vddh} 1m {vddh} 1.001m 0)
 rxi xs xi 30k
 vxi xs 0 $vq
@@ -550,14 +566,20 @@ aen_bridge \[en_d\] \[en\] en_dac
 
 # The state machine in Icarus through d_cosim, with RESET_N and MODE from the bench's
 # analog sources reset_n and mode. A checked build takes one more input, done.
+# CLK stays digital: an analog copy of it put a breakpoint at every edge, and the
+# first-order steps that ngspice takes after each one damped the crystal like 45 kOhm
+# of extra loss, which the bare-crystal run does not show. Without those breakpoints an
+# output 300 ps after its CLK edge made ngspice back up past a time that Icarus had
+# already reached ("time reversal"); a 1 us output delay, longer than the largest step
+# and short against the 30.5 us period, schedules each output ahead of the solver.
 proc fit::logic_card {vvp {extra_inputs {}}} {
     variable root
     return "
 areset_bridge \[reset_n mode\] \[reset_d mode_d\] pin_bridge
 .model pin_bridge adc_bridge(in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=1n fall_delay=1n)
 alogic \[clk reset_d mode_d cmp_lo cmp_hi $extra_inputs\] \[en_d cmp_en_d settle_n_d\] fsm_logic
-.model fsm_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root $vvp]\"\] delay=300p
-aen_out \[en_d cmp_en_d clk\] \[en_v cmp_en_v clk_v\] unit_dac
+.model fsm_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root $vvp]\"\] delay=1u
+aen_out \[en_d cmp_en_d\] \[en_v cmp_en_v\] unit_dac
 .model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 "
 }
@@ -587,34 +609,6 @@ print added_kohm
     return [dict get [figures [spice $name $deck] added_kohm] added_kohm]
 }
 
-# Amplitude on XI at which the fitted model just sustains the crystal: the large-signal
-# transconductance falls until the negative resistance equals the ESR. Rneg is taken
-# as proportional to the transconductance, from the pins' capacitances.
-proc fit::working_amplitude {model} {
-    variable omega
-    set c1 [expr {6e-12 + [dict get $model cin] + [dict get $model load_c]}]
-    set c2 [expr {6e-12 + [dict get $model cout]}]
-    set c0 [expr {1.5e-12 + [dict get $model cfb]}]
-    set per_siemens [expr {$c1 * $c2 / ($omega * ($c0 * $c1 + $c0 * $c2 + $c1 * $c2)) ** 2}]
-    set target [expr {30e3 / $per_siemens}]
-    set gm [dict get $model gm]
-    set isat [dict get $model isat]
-    if {$gm <= $target} {
-        fail "the model cannot sustain the crystal: gm [format %.3g $gm] S against [format %.3g $target] S"
-    }
-    set low 1e-4
-    set high 2.0
-    for {set i 0} {$i < 60} {incr i} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[large_signal_gm $gm $isat $middle] > $target} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return $low
-}
-
 # Motional current that puts a given amplitude on XI: the branch sees C0 beside the
 # pins' two capacitances in series, and XI takes C2 / (C1 + C2) of the swing.
 proc fit::motional_current {model amplitude {scale 1}} {
@@ -639,4 +633,65 @@ renv_q env_q env_ql 1Meg
 cenv_q env_ql 0 1n
 benv envelope 0 v = 2 * sqrt(v(env_il) ^ 2 + v(env_ql) ^ 2)
 "
+}
+
+# Real part of the impedance that the motional branch sees, with the amplifier's
+# transconductance replaced by its large-signal value at an amplitude on XI
+proc fit::large_signal_rneg {model amplitude} {
+    variable omega
+    set gm [large_signal_gm [dict get $model gm] [dict get $model isat] $amplitude]
+    set gfb [expr {1.0 / [dict get $model rfb]}]
+    set b1 [expr {$omega * (6e-12 + [dict get $model cin] + [dict get $model load_c])}]
+    set b2 [expr {$omega * (6e-12 + [dict get $model cout])}]
+    set b0 [expr {$omega * (1.5e-12 + [dict get $model cfb])}]
+
+    # nodal admittances (real, imaginary) with 1 A into XI and out of XO
+    set y11 [list [expr {[dict get $model gin] + $gfb}] [expr {$b1 + $b0}]]
+    set y12 [list [expr {-$gfb}] [expr {-$b0}]]
+    set y21 [list [expr {$gm - $gfb}] [expr {-$b0}]]
+    set y22 [list [expr {[dict get $model gout] + $gfb}] [expr {$b2 + $b0}]]
+    set det [complex_sub [complex_mul $y11 $y22] [complex_mul $y12 $y21]]
+
+    # V1 - V2 = (y22 + y21 + y12 + y11) / det for currents +1 into XI and -1 into XO
+    set sum [complex_add [complex_add $y11 $y22] [complex_add $y12 $y21]]
+    return [lindex [complex_div $sum $det] 0]
+}
+
+proc fit::complex_add {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc fit::complex_sub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc fit::complex_mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc fit::complex_div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+
+# Amplitude on XI at which the large-signal negative resistance equals the 30 kOhm ESR
+proc fit::working_amplitude {model} {
+    set low 1e-4
+    set high 2.0
+    if {[large_signal_rneg $model $low] > -30e3} {
+        fail "the model does not sustain the crystal at small amplitude"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[large_signal_rneg $model $middle] < -30e3} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
 }

@@ -105,22 +105,25 @@ Every self-biased node is shorted by SETTLE while RESET_N is low and then biased
 | `cells/` | One hand-written SPICE subcircuit per block, and the top level `buntick.sp` |
 | `layout/` | The Magic script that draws `amp_core`, and the generator of its picture |
 | `rtl/` | The state machine in SystemVerilog |
-| `benches/` | ngspice testbenches, the crystal model, the stability script and the state machine's d_cosim wrapper |
-| `tests/` | The state machine's Icarus testbenches and the planted faults |
+| `benches/` | ngspice testbenches, the crystal model, the stability script, the model benches and the state machine's d_cosim wrapper |
+| `model/` | The Verilog-A model of `amp_core` and the Tcl fit of it and of the XSPICE stand-ins |
+| `tcl/` | The measurement package `measure`, which reads ngspice raw files |
+| `flow/` | The stock OpenROAD flow script of the state machine and its constraints |
+| `tests/` | The state machine's testbenches and checker, the measurement package's tcltest cases and their decks, and the planted faults |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `runs/` | The configuration and scripts of the runs made outside CI |
-| `doc/` | Design review, design notes and the layout picture |
+| `doc/` | Datasheet, design review, design notes, the datasheet's curves and their data |
 
 ## Running
 
-The project needs ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+The project needs ngspice 45, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
 The main job, the whole circuit on transistors at the typical corner:
 
     make oscillator
 
-The tests, which build the state machine and the layout, run the state machine's Icarus testbenches and then `signoff run` on every configuration in `signoff/`:
+The tests, which build the state machine, the Verilog-A model and the layout, run the state machine's Icarus testbenches and the measurement package's tcltest cases, and then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what is missing and runs both steps. The runs outside CI are make targets, each recorded with its results in the design notes or below: `make crossings`, `make reenable`, `make working-amplitude`, `make crystal-loss`, `make amplitude-steps`, `make trip-200`, `make threshold-graze` and `make trip-crossings`.
+`.ci/run` installs what is missing and runs both steps. The runs outside CI are make targets, each recorded with its results in the design notes or below: `make crossings`, `make reenable`, `make working-amplitude`, `make crystal-loss`, `make amplitude-steps`, `make trip-200`, `make threshold-graze`, `make trip-crossings` and `make duty-codes`. `make flow` runs the state machine through the stock flow alone, and `make datasheet-runs` and `make datasheet-plots` remake the datasheet's curves.

@@ -144,3 +144,17 @@ amp_core is drawn by `layout/amp_core.tcl` from the kit's Magic device generator
 **Enable logic coupled into XI.** In the first floorplan the XI gate track of the PMOS row ran beside the leg0_b track, which put 9.9 fF from leg0_b onto XI. The tracks in each channel are now ordered analog, supply, logic, and the XI and XO trunks are the ones nearest the rows, which leaves 0.15 fF.
 
 **Extracted figures.** The layout passes DRC with zero errors and matches the schematic in LVS. XI carries 66 fF of wiring, XO 76 fF and NG 77 fF (5 fF of it from XI to XO), where the schematic had estimated 20, 20 and 10 fF. The whole cell has 1.18 pF of wiring capacitance. The legs bench reads 10.5, 10.1 and 14.1 nA at code 011 (typical, slow_cold, fast_hot), and the rneg bench with amp_core extracted reads -152, -164 and -139 kOhm against the -75 kOhm row.
+
+## Model
+
+The model benches (`model`, `startup`, `duty_cycled`) fit `model/amp_core.va` and the XSPICE stand-ins to the transistors at their own corner (`model/fit.tcl`) before they simulate. The logic bench runs at no corner and takes the typical fit's values, typed into `benches/logic_bench.tcl`.
+
+**A pinned XO made the transconductance grow with amplitude.** The first large-signal fit drove XI with a sine and held XO at its DC level. The PMOS gain devices then delivered their rectified current into the XO source, and the fundamental grew from 0.63 uS at 10 mV to 3.4 uS at 200 mV, which no tanh can fit. In the oscillator only capacitance and the feedback pseudo-resistor load XO, so the mean output current is zero and XI's mean rises instead. The fit now moves XI's mean with a servo until the filtered current into XO averages zero. The transconductance then falls from 0.62 uS at 10 mV to 0.23 uS at 200 mV, the tanh fits every step within 2%, and XI's mean rises by 135 mV at 200 mV, close to the 132 mV of the whole transistor circuit at typical.
+
+**Fixtures without the reference.** The first fits of the comparators' supply current and of the other blocks' load on XI left amp_core out, so nothing held NBIAS and it rose to VDDH. The comparators then drew 6 uA and the load read 0.87 pF with 197 nS. amp_core now sits in each fixture on pins of its own, for its reference, and the load reads 0.33 pF.
+
+**An analog copy of CLK damped the crystal.** The duty-cycled run first read a VDDA ratio of 68%, with the crystal decaying from 280 to 50 mV with a time constant of 0.17 s, where the model alone (EN low) decays with 0.38 s. The stand-in buffer's output went through a DAC bridge to an analog node for the measurements. Every CLK edge then became a breakpoint, and the first-order step that ngspice takes after each one added about 45 kOhm of loss, which the bare-crystal run cannot show. CLK now stays digital, and the start-up bench latches its first edge so that a single event reaches the analog side.
+
+**Time reversal in the Icarus shim.** With CLK digital, the state machine's outputs, 300 ps after a CLK edge, made ngspice back up past a time that Icarus had already reached (647 "time reversal" errors in the logic bench). The model benches give the state machine a 1 us output delay, longer than the largest step and short against the 30.5 us period, and no such error has come since. The transistor benches keep 300 ps.
+
+**An estimate of the working amplitude.** The first estimate took the negative resistance as proportional to the transconductance and ignored the model's losses, and gave 398 mV. The fit now solves the model's two-port with the large-signal transconductance at each amplitude, which gives -153.4 kOhm at small amplitude (as the model's AC run) and 300 mV for the working amplitude at typical, where the start-up run settles at 298 mV. The duty-cycled bench enters MODE = 1 from that amplitude, with the motional current scaled from a 0.2 ms trial run, because the estimate from the pins' capacitances misses the amplifier's gain to XO and runs about a third high. The logic bench uses the estimate unscaled and so enters about a third above the working amplitude.
