@@ -105,3 +105,16 @@ trip-crossings:
 	$(SIGNOFF) sim signoff/buntick.toml trip --schematic --samples 0 -j 1 --corner slow_cold --at vdd=0.6 --at vddh=1.32 --out build/signoff/trip_cross_1
 	$(SIGNOFF) sim signoff/buntick.toml trip --schematic --samples 0 -j 1 --corner slow_cold --at vddh=1.32 --out build/signoff/trip_cross_2
 	$(SIGNOFF) sim signoff/buntick.toml trip --schematic --samples 0 -j 1 --corner fast_hot --at vdd=0.5 --at vddh=1.08 --out build/signoff/trip_cross_3
+
+# Datasheet curves (outside CI): the sweeps and their CSV files, then the plots
+.PHONY: datasheet-runs datasheet-plots
+
+datasheet-runs: rtl model layout
+	sh runs/datasheet.sh
+
+build/venv/bin/python:
+	$(PYTHON_EXE) -m venv build/venv
+	build/venv/bin/pip install matplotlib
+
+datasheet-plots: build/venv/bin/python
+	build/venv/bin/python doc/plots.py doc/data doc
