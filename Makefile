@@ -112,9 +112,11 @@ trip-crossings:
 datasheet-runs: rtl model layout
 	sh runs/datasheet.sh
 
-build/venv/bin/python:
+# The stamp is written only once matplotlib has installed, so a failed install is retried.
+build/venv/matplotlib.stamp:
 	$(PYTHON_EXE) -m venv build/venv
 	build/venv/bin/pip install matplotlib
+	touch $@
 
-datasheet-plots: build/venv/bin/python
+datasheet-plots: build/venv/matplotlib.stamp
 	build/venv/bin/python doc/plots.py doc/data doc
