@@ -133,8 +133,8 @@ def duty_cycled(data, out):
     axes.set_xlabel("Time from power-up (ms)")
     axes.set_ylabel("VDDA current (nA)")
     axes.set_xlim(times[0], times[-1])
-    axes.set_ylim(bottom=0)
-    axes.legend(fontsize=8, loc="upper right")
+    axes.set_ylim(0, 1.3 * max(number(row["vdda_na"]) for row in rows))
+    axes.legend(fontsize=8, loc="upper right", ncols=2)
     finish(fig, [table.footnote()], out / "duty_cycled.png")
 
 

@@ -227,7 +227,7 @@ proc duty_cycled {} {
     set keep {}
     set last [expr {[llength $times] - 1}]
     for {set k 0} {$k <= $last} {incr k} {
-        set edge [expr {$k > 0 && $k < $last && (
+        set edge [expr {$k < $last && (
             abs([lindex $current $k+1] - [lindex $current $k]) > $tolerance
             || ([lindex $enable $k+1] > 0.5) != ([lindex $enable $k] > 0.5)
             || ([lindex $comparators $k+1] > 0.5) != ([lindex $comparators $k] > 0.5))}]
