@@ -159,7 +159,8 @@ def clock_duty(data, out):
     axes.set_ylabel("CLK duty cycle (%)")
     axes.legend(fontsize=8, loc="lower right")
     missing_note(axes, missing)
-    finish(fig, [table.footnote()], out / "clock_duty.png")
+    note = "XI is a sine through 30 kOhm, and its mean steps by 15 mV in every run (the rise at 45 mV in the circuit)."
+    finish(fig, [note, table.footnote()], out / "clock_duty.png")
 
 
 def trip(data, out):
@@ -187,7 +188,8 @@ def trip(data, out):
     axes.set_ylabel("Upper minus lower trip amplitude (mV)")
     axes.legend(fontsize=8, loc="lower right")
     missing_note(axes, missing)
-    finish(fig, [table.footnote()], out / "trip.png")
+    note = "Trip points are resolved to 1 mV, the bench's amplitude step per cycle."
+    finish(fig, [note, table.footnote()], out / "trip.png")
 
 
 def main():
