@@ -33,7 +33,7 @@ class Table:
         self.run, self.commit, self.source = match.groups()
 
     def footnote(self):
-        return f"{self.source}; make datasheet-runs ({self.run}) at commit {self.commit}"
+        return f"{self.source}; runs/datasheet.sh ({self.run}) at commit {self.commit}"
 
     def corner(self, name):
         return [row for row in self.rows if row["corner"] == name]
