@@ -109,3 +109,18 @@ trip-crossings:
 	$(SIGNOFF) sim signoff/buntick.toml trip --schematic --samples 0 -j 1 --corner slow_cold --at vdd=0.6 --at vddh=1.32 --out build/signoff/trip_cross_1
 	$(SIGNOFF) sim signoff/buntick.toml trip --schematic --samples 0 -j 1 --corner slow_cold --at vddh=1.32 --out build/signoff/trip_cross_2
 	$(SIGNOFF) sim signoff/buntick.toml trip --schematic --samples 0 -j 1 --corner fast_hot --at vdd=0.5 --at vddh=1.08 --out build/signoff/trip_cross_3
+
+# Datasheet curves (outside CI): the sweeps and their CSV files, then the plots
+.PHONY: datasheet-runs datasheet-plots
+
+datasheet-runs: rtl model layout
+	sh runs/datasheet.sh
+
+# The stamp is written only once matplotlib has installed, so a failed install is retried.
+build/venv/matplotlib.stamp:
+	$(PYTHON_EXE) -m venv build/venv
+	build/venv/bin/pip install matplotlib
+	touch $@
+
+datasheet-plots: build/venv/matplotlib.stamp
+	build/venv/bin/python doc/plots.py doc/data doc
