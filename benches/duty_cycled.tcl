@@ -17,11 +17,13 @@ set model [fit::comparators $model]
 set model [fit::buffer $model]
 fit::report $model
 
-# Trapezoidal steps of at most 0.5 us (61 a period). Gear at 0.1 us would add 6 kOhm.
-set length 3.4
-set settings {10u 0.5u}
+# Trapezoidal steps of at most 1 us (30 a period), reltol 1e-3: Gear at 0.1 us would
+# add 6 kOhm. Against reltol 1e-4 the duty-cycled run moved its EN edges by 0.3% in
+# 1 s and ran 1.7 times faster.
+set length 3.2
+set settings {10u 1u reltol=1e-3}
 puts "simulated_s = $length"
-puts "max_step_us = 0.5"
+puts "max_step_us = 1"
 puts "integration_loss_kohm = [format %.3g [fit::integration_loss duty_cycled_loss $settings]]"
 
 # MODE rises after 20 ms of continuous running at the model's working amplitude, where
@@ -42,6 +44,7 @@ xq xi xo 0 crystal imot=[format %.6g $imot]
 [fit::amplifier_card $model]
 [fit::stand_ins $model]
 [fit::logic_card build/rtl/duty_cycle_fsm.vvp]
+.option [lindex $settings 2]
 .control
 set num_threads=1
 save v(xi) i(vdda) v(vdda) v(en_v) v(cmp_en_v)

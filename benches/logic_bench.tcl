@@ -18,10 +18,10 @@ set model [dict create \
 # start-up benches keep the real crystal.
 set scale 20
 set length 1.0
-set settings {10u 0.5u}
+set settings {10u 1u reltol=1e-3}
 puts "crystal_scale = $scale"
 puts "simulated_s = $length"
-puts "max_step_us = 0.5"
+puts "max_step_us = 1"
 puts "integration_loss_kohm = [format %.3g [fit::integration_loss logic_loss $settings $scale]]"
 
 set working [fit::working_amplitude $model]
@@ -38,6 +38,7 @@ xq xi xo 0 crystal imot=[format %.6g [fit::motional_current $model $working $sca
 [fit::amplifier_card $model]
 [fit::stand_ins $model]
 [fit::logic_card build/rtl/fsm_checked.vvp done_d]
+.option [lindex $settings 2]
 .control
 set num_threads=1
 save v(xi) v(en_v)

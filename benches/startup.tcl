@@ -10,11 +10,13 @@ set model [fit::xi_load $model]
 set model [fit::buffer $model]
 fit::report $model
 
-# Trapezoidal steps of at most 0.5 us (61 a period). Gear at 0.1 us would add 6 kOhm.
+# Trapezoidal steps of at most 1 us (30 a period), reltol 1e-3: Gear at 0.1 us would
+# add 6 kOhm. Against reltol 1e-4 the duty-cycled run moved its EN edges by 0.3% in
+# 1 s and ran 1.7 times faster.
 set length 2.5
-set settings {10u 0.5u}
+set settings {10u 1u reltol=1e-3}
 puts "simulated_s = $length"
-puts "max_step_us = 0.5"
+puts "max_step_us = 1"
 puts "integration_loss_kohm = [format %.3g [fit::integration_loss startup_loss $settings]]"
 
 # The deck, with the motional current that puts 1 mV on XI. The estimate from the pins'
@@ -37,6 +39,7 @@ afirst_low first_clear tie_low
 afirst first_data clk first_clear first_clear first_q first_qb first_latch
 .model first_latch d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0 rise_delay=1n fall_delay=1n)
 afirst_out \[first_q\] \[first_v\] unit_dac
+.option [lindex $settings 2]
 .control
 set num_threads=1
 save v(xi) v(first_v) v(envelope)

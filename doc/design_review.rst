@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Duty-cycled mode entered at the working amplitude: both comparators fire in one cycle, NG = 0 and ND = 6,000, so every OFF shrinks the amplitude until CLK stops with EN low.
      - blocker
      - Measure the decay first (START, DECAY, GROW), blank comparator events for 64 cycles after CMP_EN rises, stay continuous while NG or ND is under 64.
-     - Directed cases in the state machine's Icarus bench (outside the spec rows). The logic_bench row around the model and the duty_cycled bench are pending.
+     - Directed cases in the state machine's Icarus bench. The duty_cycled bench enters MODE = 1 from the model's working amplitude, and the logic_bench row runs the state machine and its checker around the model from above the working amplitude.
    * - F2
      - With XI = XO at DC every gain device had VDS = VGS, 1 to 2 UT at fast_hot, so output conductance ate the negative resistance.
      - blocker
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - After a measurement at 0 C, warming to 70 C lengthens the growth by 37%, so the amplitude falls every period until CLK stops.
      - major
      - CMP_LO is enabled at the end of every OFF and a missing event sends the machine to START. Re-measurement every 64 periods. The buffer works from 10 mV.
-     - Directed case with CMP_LO silent at the end of OFF in the Icarus bench. The model run from 0 C to 70 C is pending.
+     - Directed case with CMP_LO silent at the end of OFF in the Icarus bench and in the checker's own Icarus bench. The model run from 0 C to 70 C is not built (pending), because the model holds one corner's parameters for a whole run.
    * - F5
      - On re-enable, charge sharing between the drifted source node and XO stepped XI by about 41 mV.
      - major
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Large-signal gm between 40 and 60 mV is 0.74 to 0.86 of the small-signal one, so the VDDA ratio reached 37 to 40%. Long switches at VGS = 0 leak nanoamps at fast_hot.
      - major
      - 3 nA units, ON surplus of one sixteenth, minimum-length switches driven to the rails.
-     - duty_cycled bench on the model (pending).
+     - duty_cycled_power and its stretch row, duty_cycled bench on the model, averaged over whole OFF and ON periods.
    * - F10
      - Gate area and an unsized source bypass were missing from the capacitance budget, and a bare amplifier reads Rneg 3 to 4% high.
      - major

@@ -181,7 +181,7 @@ let det = z11 * z22 - z12 * z21
         vdda $::env(SIGNOFF_VDD) \
         vddh $::env(SIGNOFF_VDDH)]
     if {$gm <= 0} {
-        fail "the transconductance reads $gm S at code 011"
+        fail "the transconductance reads $gm S at code $fit::code"
     }
     return $model
 }
@@ -198,7 +198,8 @@ proc fit::large_signal_gm {gm isat amplitude} {
 }
 
 # Supply current with EN high and low, then the fundamental of the output current
-# under a sine on XI stepped through the working range, with XO held at its DC level.
+# under a sine on XI stepped through the working range, with XO held at its DC level
+# and XI's mean servoed as the oscillator sets it.
 proc fit::large_signal {model} {
     set amplitudes {0.01 0.02 0.04 0.06 0.1 0.15 0.2}
     set vq_xi [dict get $model vq]
@@ -386,15 +387,15 @@ print cmp_on_a cmp_off_a
 }
 
 # Clock buffer and level shifter: XI's sine grows by 0.2 mV a cycle from 0.4 ms, once
-# the buffer's bias has settled, and then holds at 10 mV. The first full-swing CLK edge
+# the buffer's bias has settled, and then holds at 6 mV. The first full-swing CLK edge
 # gives the smallest amplitude, and the held part the delay and the supply currents.
 proc fit::buffer {model} {
     set vq [dict get $model vq]
     set start 0.4e-3
     set growth 2e-4
-    set hold 0.01
+    set hold 0.006
     set held [expr {$start + $hold / $growth / 32768.0}]
-    set stop [expr {$held + 0.6e-3}]
+    set stop [expr {$held + 0.5e-3}]
     set body "
 .include \$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbuf vddl_buf 0 {vdd}
@@ -444,7 +445,7 @@ else
 end
 let t_xi = -1
 let t_clk = -1
-let t_from = $held + 0.2m
+let t_from = $held + 0.1m
 meas tran t_xi when v(xi)=$vq rise=1 from=\$&t_from
 meas tran t_clk when v(clk)=\$&half rise=1 from=\$&t_xi
 let delay_s = t_clk - t_xi
@@ -570,7 +571,7 @@ aen_bridge \[en_d\] \[en\] en_dac
 # first-order steps that ngspice takes after each one damped the crystal like 45 kOhm
 # of extra loss, which the bare-crystal run does not show. Without those breakpoints an
 # output 300 ps after its CLK edge made ngspice back up past a time that Icarus had
-# already reached ("time reversal"); a 1 us output delay, longer than the largest step
+# already reached ("time reversal"); a 2 us output delay, longer than the largest step
 # and short against the 30.5 us period, schedules each output ahead of the solver.
 proc fit::logic_card {vvp {extra_inputs {}}} {
     variable root
@@ -578,31 +579,32 @@ proc fit::logic_card {vvp {extra_inputs {}}} {
 areset_bridge \[reset_n mode\] \[reset_d mode_d\] pin_bridge
 .model pin_bridge adc_bridge(in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=1n fall_delay=1n)
 alogic \[clk reset_d mode_d cmp_lo cmp_hi $extra_inputs\] \[en_d cmp_en_d settle_n_d\] fsm_logic
-.model fsm_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root $vvp]\"\] delay=1u
+.model fsm_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root $vvp]\"\] delay=2u
 aen_out \[en_d cmp_en_d\] \[en_v cmp_en_v\] unit_dac
 .model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 "
 }
 
-# Loss that an integration setting adds to the bare crystal: its decay rate over 20 ms
-# as a series resistance, less the 30 kOhm ESR
+# Loss that an integration setting adds to the bare crystal: its decay over 18 ms,
+# from the mean square of the motional current over 32 cycles at each end, as a
+# series resistance less the 30 kOhm ESR
 proc fit::integration_loss {name settings {scale 1}} {
     set lm [expr {6.7406e3 / $scale}]
+    set window [expr {32 / 32768.0}]
     set deck "
 .include [file join $fit::root benches crystal.sp]
 xq xi xo 0 crystal imot=80n scale=$scale
 rxi xi 0 1e12
 rxo xo 0 1e12
+.option [lindex $settings 2]
 .control
 set num_threads=1
 save i(v.xq.vkick)
 tran [lindex $settings 0] 20m 0 [lindex $settings 1]
-meas tran early_max max i(v.xq.vkick) from=0.5m to=1.5m
-meas tran early_min min i(v.xq.vkick) from=0.5m to=1.5m
-meas tran late_max max i(v.xq.vkick) from=18.5m to=19.5m
-meas tran late_min min i(v.xq.vkick) from=18.5m to=19.5m
-let ratio = (late_max - late_min) / (early_max - early_min)
-let added_kohm = -2 * $lm * ln(ratio) / 18m / 1e3 - 30
+let square = i(v.xq.vkick) * i(v.xq.vkick)
+meas tran early integ square from=0.5m to=[expr {0.5e-3 + $window}]
+meas tran late integ square from=18.5m to=[expr {18.5e-3 + $window}]
+let added_kohm = -2 * $lm * ln(sqrt(late / early)) / 18m / 1e3 - 30
 print added_kohm
 .endc
 "

@@ -155,6 +155,8 @@ The model benches (`model`, `startup`, `duty_cycled`) fit `model/amp_core.va` an
 
 **An analog copy of CLK damped the crystal.** The duty-cycled run first read a VDDA ratio of 68%, with the crystal decaying from 280 to 50 mV with a time constant of 0.17 s, where the model alone (EN low) decays with 0.38 s. The stand-in buffer's output went through a DAC bridge to an analog node for the measurements. Every CLK edge then became a breakpoint, and the first-order step that ngspice takes after each one added about 45 kOhm of loss, which the bare-crystal run cannot show. CLK now stays digital, and the start-up bench latches its first edge so that a single event reaches the analog side.
 
-**Time reversal in the Icarus shim.** With CLK digital, the state machine's outputs, 300 ps after a CLK edge, made ngspice back up past a time that Icarus had already reached (647 "time reversal" errors in the logic bench). The model benches give the state machine a 1 us output delay, longer than the largest step and short against the 30.5 us period, and no such error has come since. The transistor benches keep 300 ps.
+**Time reversal in the Icarus shim.** With CLK digital, the state machine's outputs, 300 ps after a CLK edge, made ngspice back up past a time that Icarus had already reached (647 "time reversal" errors in the logic bench). The model benches give the state machine a 2 us output delay (twice their largest step), longer than the largest step and short against the 30.5 us period, and no such error has come since. The transistor benches keep 300 ps.
 
 **An estimate of the working amplitude.** The first estimate took the negative resistance as proportional to the transconductance and ignored the model's losses, and gave 398 mV. The fit now solves the model's two-port with the large-signal transconductance at each amplitude, which gives -153.4 kOhm at small amplitude (as the model's AC run) and 300 mV for the working amplitude at typical, where the start-up run settles at 298 mV. The duty-cycled bench enters MODE = 1 from that amplitude, with the motional current scaled from a 0.2 ms trial run, because the estimate from the pins' capacitances misses the amplifier's gain to XO and runs about a third high. The logic bench uses the estimate unscaled and so enters about a third above the working amplitude.
+
+**Integration settings of the model runs.** The start-up, duty-cycled and logic benches run trapezoidal integration with steps of at most 1 us and reltol 1e-3, which took the duty-cycled run from 4.7 to under 3 minutes. The rows barely moved against 0.5 us and reltol 1e-4: the first CLK edge at typical came at 83.5 against 82.9 ms and the VDDA ratio read 29.45 against 29.56%. The working amplitude that the start-up run reads is more sensitive, because the large-signal negative resistance changes slowly near it: 252 mV at the faster settings against 298 mV before, where the two-port estimate gives 300 mV. The bare crystal loses less than 0.5 kOhm under either setting, so the difference comes from the amplifier's nonlinear current under larger steps, which the bare-crystal check cannot see.
