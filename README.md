@@ -16,7 +16,7 @@ buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on r
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the project (commit 8f575d1, 2026-12-23, 25 minutes on 8 cores; an earlier clean-clone run of commit 47498a3 gave the same figures), which ends in SIGNOFF OPEN because the rows in `signoff/pending` are not built yet. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels the rows "on the schematic". The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C).
+Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit 214b592, 2026-12-23, 28 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The [datasheet](doc/datasheet.md) gives the main curves.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -35,9 +35,15 @@ Every figure below comes from one run of `.ci/run` on a clean clone of the proje
 | First CLK edge from power-up | at most 100 ms | 0.116 ms | 0.120 ms | 0.116 ms | buffer_startup | extracted core, other blocks schematic |
 | VDDA current with EN low, share of code 011 | at most 10% | 1.9% | 1.9% | 3.5% | legs | extracted |
 | VDDA current at code 011 (`signoff/amp_core.toml`) | 7.5 to 18 nA | 10.5 nA | 10.1 nA | 14.1 nA | legs | extracted |
+| Model against transistors, negative resistance error | at most 10% | 3.13% | 2.69% | 5.69% | model | model fitted to the extracted core |
+| Start-up from 1 mV on XI to the first CLK edge | at most 3 s | 83.5 ms | 0.07 ms | 107.4 ms | startup | model fitted to the extracted core and schematic buffer |
+| VDDA duty-cycled power over continuous (stretch: at most 35%) | at most 50% | 29.45% | | | duty_cycled | model fitted to the extracted core and schematic comparators |
+| Failures of the checker around the model | 0 | 0 | | | logic | RTL and model |
 | State machine outputs unknown after reset | 0 | 0 | | | logic | RTL |
+| Worst slack of the routed state machine, 5% derate, slow and fast Liberty | at least 0 ns | 0.265 ns (slow), 0.116 ns (fast) | | | flow | routed netlist |
+| Detailed-routing violations | 0 | 0 | | | flow | routed netlist |
 
-The whole-circuit rows come from a 10 ms run started at 80 nA of motional current (about 42 mV on XI) with the state machine in continuous mode through d_cosim. Both planted faults were caught in the same run: a drain stub on the wrong track in the layout script fails LVS, and a level-shifter pull-down gated from the wrong input fails buffer_startup. The model rows (duty-cycled power, start-up time, model agreement), the logic bench around the model and the flow's slack and routing are not built yet and stand in `signoff/pending`.
+The whole-circuit rows come from a 10 ms run started at 80 nA of motional current (about 42 mV on XI) with the state machine in continuous mode through d_cosim. The start-up at slow_cold reads 0.07 ms because the clock buffer there already gives full-swing edges from 0.4 mV, below the 1 mV start. The duty-cycled run enters MODE = 1 at 257 mV on XI, averages VDDA over 11 whole OFF and ON periods and puts the whole macro, as an estimate from the blocks' supply currents, at 13.9 nW against 19.5 nW in continuous mode. The state machine's slack is its hold margin, since setup has the whole 30.5 us period. All four planted faults were caught in the same run: a drain stub on the wrong track in the layout script fails LVS, a level-shifter pull-down gated from the wrong input fails buffer_startup, an ON length of NG + NG/8 fails logic_bench (88 failures), and an upper comparator built with the lower one's 9:4 ratio fails duty_cycled_power, because the state machine then holds the amplifier on (100%).
 
 The power of each supply in the same whole-circuit runs, continuous mode, code 011:
 

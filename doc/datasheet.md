@@ -33,9 +33,32 @@ The three corners below are the specification's: typical (tt, 0.55 V, 1.2 V, 27 
 
 ## Electrical characteristics
 
-RUN_SENTENCE
+Every figure in this table comes from the sign-off run of `.ci/run` on a clean clone at commit 214b592 (2026-12-23), unless its row names another run. The source column says what was simulated: "extracted" is the amplifier core from its Magic extraction (capacitance only) with the other blocks' schematics around it, "schematic" a block simulated from its schematic, and "model" the Verilog-A amplifier with XSPICE stand-ins, all fitted in the same run and at the same corner to the extracted core and the schematic blocks.
 
-ELECTRICAL_TABLE
+| Parameter | Conditions | typical | slow_cold | fast_hot | Limit | Source |
+|---|---|---|---|---|---|---|
+| Negative resistance | code 011, 32.768 kHz, comparator and buffer inputs on XI | -148.7 kOhm | -160.2 kOhm | -146.1 kOhm | at most -75 kOhm | extracted |
+| VDDA current | code 011, EN high | 10.5 nA | 10.1 nA | 14.1 nA | 7.5 to 18 nA | extracted |
+| VDDA current with EN low | share of code 011 | 1.9% | 1.9% | 3.5% | at most 10% | extracted |
+| Continuous power | VDDA, VDDL, VDDH and IBIAS, logic excluded | 19.5 nW | 15.4 nW | 49.9 nW | at most 40 nW at typical | extracted core, schematic blocks |
+| VDDA power, duty-cycled | over continuous, 11 whole periods | 29.45% | | | at most 50% (stretch 35%) | model |
+| Whole macro power, duty-cycled | estimate from the blocks' supply currents | 13.9 nW | | | | model and schematic |
+| Start-up | 1 mV on XI to the first CLK edge | 83.5 ms | 0.07 ms | 107.4 ms | at most 3 s | model |
+| Start-up to 90% of the working amplitude | from 1 mV on XI | 1.26 s | 1.20 s | 1.12 s | | model |
+| Smallest XI amplitude for a full-swing CLK edge | sine from 0, 0.2 mV a cycle | 1.6 mV | 0.4 mV | 2.0 mV | | schematic |
+| CLK frequency | whole circuit, continuous mode | 32775.5 Hz | 32775.4 Hz | 32775.6 Hz | 32440 to 33096 Hz | extracted core, schematic blocks |
+| CLK duty | whole circuit, continuous mode | 50.5% | 51.0% | 48.6% | 40 to 60% | extracted core, schematic blocks |
+| CLK duty | 40 mV peak on XI | 50.2% | 50.8% | 47.8% | 40 to 60% | schematic |
+| Lower and upper trip amplitude | above XI's mean, nominal devices | 46.3, 67.3 mV | | | | schematic |
+| Trip difference | mean and 3 sigma of 30 mismatch samples | 10.8 to 28.0 mV | 8.4 to 24.8 mV | 14.1 to 32.0 mV | 5 to 35 mV | schematic |
+| Comparator input coupling | time constant, lower and upper | 3.04, 3.06 ms | 4.55, 4.57 ms | 1.71, 1.72 ms | 1 to 10 ms | schematic |
+| Amplifier bias loop phase margin | motional branch removed | 78.4 deg | 78.8 deg | 78.2 deg | at least 60 deg | extracted core, schematic blocks |
+| XI settled after power-up | within 5 mV | 0.31 ms | 0.39 ms | 0.31 ms | at most 100 ms | extracted core, schematic blocks |
+| First CLK edge after power-up | 40 mV peak on XI | 0.116 ms | 0.120 ms | 0.116 ms | at most 100 ms | schematic |
+| Model negative resistance error | against the transistors | 3.1% | 2.7% | 5.7% | at most 10% | model and extracted |
+| State machine slack | routed, 5% derate, slow and fast Liberty | 0.265 ns (slow), 0.116 ns (fast) | | | at least 0 | routed netlist |
+
+The continuous power at slow_cold and fast_hot comes from the same whole-circuit runs as the typical figure. The specification holds it at typical only.
 
 ## Operation
 
@@ -45,7 +68,27 @@ The VDDA ratio is set by the crystal and the amplifier, not by the state machine
 
 ## Curves
 
-CURVES
+The curves come from the runs of `make datasheet-runs` named under each plot, made on the circuits of the sign-off run above. `doc/plots.py` (`make datasheet-plots`) draws them from the files in `doc/data/`, which `runs/datasheet.sh` extracts from the runs.
+
+The negative resistance scales almost linearly with the leg code, about -50 kOhm a leg unit. Code 000 leaves only the keeper, which cannot sustain the crystal, and code 001 gives about -42 to -53 kOhm, too little against the specification's -75 kOhm but enough to hold a crystal of 30 kOhm ESR.
+
+![Negative resistance against code](rneg_codes.png)
+
+From 1 mV on XI the crystal grows with a time constant of about 0.11 s. The clock buffer gives full-swing edges from 0.4 to 2 mV of XI amplitude, so the first CLK edge comes within about 0.1 s, and the amplitude reaches 90% of its working value after about 1.2 s.
+
+![Start-up envelope](startup.png)
+
+In duty-cycled mode VDDA draws the amplifier's running current only during GROW and ON, and the keeper's current otherwise. The measurement after MODE rises takes about 0.9 s from the working amplitude, and each OFF and ON period then lasts about 0.21 s.
+
+![VDDA current in duty-cycled mode](duty_cycled.png)
+
+The clock duty stays between 40 and 60% from 20 mV of XI amplitude upwards at every corner. At 10 mV the fast_hot corner gives 38%, and at 160 mV slow_cold gives 43%. The bench steps XI's mean by 15 mV at every amplitude, which is what the amplifier does at about 45 mV, so the points far from 40 mV show the buffer against a mean that the amplifier would set differently.
+
+![Clock duty against XI amplitude](clock_duty.png)
+
+The trip difference of the two comparators, untrimmed, over 30 mismatch samples at each corner:
+
+![Trip difference samples](trip.png)
 
 ## Layout
 
