@@ -4,8 +4,8 @@ lappend auto_path [file join [pwd] tcl]
 package require measure
 source [file join [pwd] model fit.tcl]
 
-# The logic bench runs at no corner, so the model takes the parameters that the model
-# benches fitted at typical (recorded in the design notes, Model) instead of a fit.
+# The logic bench runs at no corner, so the model takes the values that the duty_cycled
+# bench fitted at typical (2026-12-23, amp_core extracted), typed in, instead of a fit.
 set model [dict create \
     gm 6.264e-07 gout 1.236e-08 gin 1.404e-08 rfb 2.942e+08 \
     cin 3.419e-13 cout 1.435e-13 cfb 2.471e-14 vq 0.3323 keep 0.02235 \
@@ -14,7 +14,7 @@ set model [dict create \
     amin_mv 1.6 clk_delay 3.611e-06 clk_inverted 1]
 
 # Lm divided and Cm multiplied by 20 keep the frequency and the ESR and cut ND and NG
-# to about 300 and 120 cycles, so 64 periods take 0.8 s instead of 17 s. The power and
+# to about 250 and 90 cycles, so 64 periods take under 1 s instead of 17 s. The power and
 # start-up benches keep the real crystal.
 set scale 20
 set length 1.0

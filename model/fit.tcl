@@ -71,8 +71,9 @@ proc fit::figures {text wanted} {
     return $figures
 }
 
-# A plain deck of the project without its title and its own copy of the kit's cells,
-# so that it runs under the header and netlist above.
+# A plain deck of the project without its title line, so that it runs under the header
+# and netlist above. Its own include of the kit's cells stays, because a command's
+# netlist holds only the blocks that it lists.
 proc fit::plain_deck {path} {
     variable root
     set channel [open [file join $root $path]]
@@ -300,8 +301,8 @@ proc fit::isat_error {gm isat measured} {
     return $error
 }
 
-# The other blocks' load on XI (comparators, clock buffer): the difference between
-# the admittance at XI with and without them, at the amplifier's operating point.
+# The other blocks' load on XI (comparators, clock buffer): their admittance at XI,
+# driven at the amplifier's operating point, taken as a capacitance.
 proc fit::xi_load {model} {
     variable omega
     set vq [dict get $model vq]
@@ -473,15 +474,6 @@ print buffer_low_a buffer_high_a
         dict set model $name [dict get $f $name]
     }
     return $model
-}
-
-# All of the fits
-proc fit::all {} {
-    set model [small_signal]
-    set model [large_signal $model]
-    set model [xi_load $model]
-    set model [comparators $model]
-    return [buffer $model]
 }
 
 proc fit::report {model} {

@@ -16,7 +16,7 @@ buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on r
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit 214b592, 2026-12-23, 28 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The [datasheet](doc/datasheet.md) gives the main curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit 214b592, 2026-12-23, 28 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations. A second clean-clone run of commit 56766ff, which changed only documents, data and plots, gave the same figures in 31 minutes, so CI sits at about its 30-minute aim. The whole-circuit oscillator runs (20 to 27 minutes each) set that time. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The [datasheet](doc/datasheet.md) gives the main curves.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
