@@ -27,40 +27,14 @@ puts "max_step_us = 1"
 puts "integration_loss_kohm = [format %.3g [fit::integration_loss duty_cycled_loss $settings]]"
 
 # MODE rises after 20 ms of continuous running at the model's working amplitude, where
-# both comparators fire in every cycle. The motional current estimated from the pins'
-# capacitances misses the amplifier's gain to XO, so a 0.2 ms trial run scales it.
+# both comparators fire in every cycle.
 set working [fit::working_amplitude $model]
 puts "working_mv = [format %.4g [expr {1000 * $working}]]"
-set mode_time 20m
+set mode "pwl(0 0 20m 0 20.001m {vddh})"
+set saved "v(xi) i(vdda) v(vdda) v(en_v) v(cmp_en_v)"
+set imot [fit::start_current duty_cycled_trial $model $working $settings $mode {} $saved]
 
-proc duty_deck {model imot length settings mode_time} {
-    return "
-.include [file join $fit::root benches crystal.sp]
-vdda vdda 0 {vdd}
-vddh vddh 0 {vddh}
-vreset reset_n 0 pwl(0 0 10u 0 10.1u {vddh})
-vmode mode 0 pwl(0 0 $mode_time 0 [expr {[string trimright $mode_time m] + 0.001}]m {vddh})
-xq xi xo 0 crystal imot=[format %.6g $imot]
-[fit::amplifier_card $model]
-[fit::stand_ins $model]
-[fit::logic_card build/rtl/duty_cycle_fsm.vvp]
-.option [lindex $settings 2]
-.control
-set num_threads=1
-save v(xi) i(vdda) v(vdda) v(en_v) v(cmp_en_v)
-tran [lindex $settings 0] $length 0 [lindex $settings 1]
-meas tran start_high max v(xi) from=10u to=130u
-meas tran start_low min v(xi) from=10u to=130u
-let start_mv = 1000 * (start_high - start_low) / 2
-print start_mv
-"
-}
-
-set imot [fit::motional_current $model $working]
-set trial [fit::figures [fit::spice duty_cycled_trial "[duty_deck $model $imot 0.2m $settings $mode_time]\n.endc"] start_mv]
-set imot [expr {$imot * 1000 * $working / [dict get $trial start_mv]}]
-
-set deck "[duty_deck $model $imot $length $settings $mode_time]
+set deck "[fit::crystal_deck $model $imot $length $settings $mode {} $saved]
 meas tran entry_high max v(xi) from=19m to=20m
 meas tran entry_low min v(xi) from=19m to=20m
 let mode_entry_mv = 1000 * (entry_high - entry_low) / 2

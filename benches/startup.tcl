@@ -19,43 +19,18 @@ puts "simulated_s = $length"
 puts "max_step_us = 1"
 puts "integration_loss_kohm = [format %.3g [fit::integration_loss startup_loss $settings]]"
 
-# The deck, with the motional current that puts 1 mV on XI. The estimate from the pins'
-# capacitances misses the amplifier's own gain to XO, so a 0.2 ms run scales it.
-proc startup_deck {model imot length settings} {
-    return "
-.include [file join $fit::root benches crystal.sp]
-vdda vdda 0 {vdd}
-vddh vddh 0 {vddh}
-vreset reset_n 0 pwl(0 0 10u 0 10.1u {vddh})
-vmode mode 0 0
-xq xi xo 0 crystal imot=[format %.6g $imot]
-[fit::amplifier_card $model]
-[fit::stand_ins $model]
-[fit::logic_card build/rtl/duty_cycle_fsm.vvp]
+# the first CLK edge latched, so that only one event reaches the analog side
+set extra "
 [fit::envelope_card $model]
-* the first CLK edge latched, so that only one event reaches the analog side
 afirst_high first_data tie_high
 afirst_low first_clear tie_low
 afirst first_data clk first_clear first_clear first_q first_qb first_latch
 .model first_latch d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0 rise_delay=1n fall_delay=1n)
-afirst_out \[first_q\] \[first_v\] unit_dac
-.option [lindex $settings 2]
-.control
-set num_threads=1
-save v(xi) v(first_v) v(envelope)
-tran [lindex $settings 0] $length 0 [lindex $settings 1]
-meas tran start_high max v(xi) from=10u to=130u
-meas tran start_low min v(xi) from=10u to=130u
-let start_mv = 1000 * (start_high - start_low) / 2
-print start_mv
-"
-}
+afirst_out \[first_q\] \[first_v\] unit_dac"
+set saved "v(xi) v(first_v) v(envelope)"
+set imot [fit::start_current startup_trial $model 1e-3 $settings 0 $extra $saved]
 
-set imot [fit::motional_current $model 1e-3]
-set trial [fit::figures [fit::spice startup_trial "[startup_deck $model $imot 0.2m $settings]\n.endc"] start_mv]
-set imot [expr {$imot / [dict get $trial start_mv]}]
-
-set deck "[startup_deck $model $imot $length $settings]
+set deck "[fit::crystal_deck $model $imot $length $settings 0 $extra $saved]
 meas tran first_edge_s when v(first_v)=0.5 rise=1
 print first_edge_s
 

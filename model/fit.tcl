@@ -689,3 +689,41 @@ proc fit::working_amplitude {model} {
     }
     return $low
 }
+
+# Crystal, model, stand-ins and logic up to the transient, with XI's start amplitude
+# printed as start_mv. The caller adds its measurements and .endc. Mode is the MODE
+# source's value, extra goes in after the logic, and saved lists the vectors to keep.
+proc fit::crystal_deck {model imot length settings mode extra saved} {
+    variable root
+    return "
+.include [file join $root benches crystal.sp]
+vdda vdda 0 {vdd}
+vddh vddh 0 {vddh}
+vreset reset_n 0 pwl(0 0 10u 0 10.1u {vddh})
+vmode mode 0 $mode
+xq xi xo 0 crystal imot=[format %.6g $imot]
+[amplifier_card $model]
+[stand_ins $model]
+[logic_card build/rtl/duty_cycle_fsm.vvp]
+$extra
+.option [lindex $settings 2]
+.control
+set num_threads=1
+save $saved
+tran [lindex $settings 0] $length 0 [lindex $settings 1]
+meas tran start_high max v(xi) from=10u to=130u
+meas tran start_low min v(xi) from=10u to=130u
+let start_mv = 1000 * (start_high - start_low) / 2
+print start_mv
+"
+}
+
+# Motional current that starts XI at an amplitude. The estimate from the pins'
+# capacitances misses the amplifier's own gain to XO, so a 0.2 ms run of the same
+# deck scales it.
+proc fit::start_current {name model amplitude settings mode extra saved} {
+    set imot [motional_current $model $amplitude]
+    set deck "[crystal_deck $model $imot 0.2m $settings $mode $extra $saved]\n.endc"
+    set trial [figures [spice $name $deck] start_mv]
+    return [expr {$imot * 1000 * $amplitude / [dict get $trial start_mv]}]
+}
