@@ -162,3 +162,7 @@ The model benches (`model`, `startup`, `duty_cycled`) fit `model/amp_core.va` an
 **Integration settings of the model runs.** The start-up, duty-cycled and logic benches run trapezoidal integration with steps of at most 1 us and reltol 1e-3, which took the duty-cycled run from 4.7 to under 3 minutes. The rows barely moved against 0.5 us and reltol 1e-4: the first CLK edge at typical came at 83.5 against 82.9 ms and the VDDA ratio read 29.45 against 29.56%. The working amplitude that the start-up run reads is more sensitive, because the large-signal negative resistance changes slowly near it: 252 mV at the faster settings against 298 mV before, where the two-port estimate gives 300 mV. The bare crystal loses less than 0.5 kOhm under either setting, so the difference comes from the amplifier's nonlinear current under larger steps, which the bare-crystal check cannot see.
 
 **Duty-cycled runs at codes 001 and 111.** `make duty-codes` (2026-12-23, commit 214b592, model at typical) ran the duty_cycled bench with the amplifier fitted at each code. At code 111 the VDDA ratio is 13.6% (1.82 nW against 13.3 nW continuous, 11 whole periods, entry at 570 mV). At code 001 the bench failed its own check: EN rose only six times in 3.2 s, because with about -48 kOhm against the 30 kOhm ESR each ON lasts 0.42 s and each period 0.57 s. Over the four whole periods that the run holds, the ratio is 76% (1.51 nW against 2.0 nW, worked out from the run's raw file with the measurement package). The bench's length is set for code 011 and was not raised for this run. Duty cycling saves little at code 001, where the amplifier's margin over the crystal's loss is small.
+
+**XSPICE hysteresis blocks stopped the model runs.** The first stand-ins used the `hyst` code model on XI's swing. The logic bench then stopped with "timestep too small" on the crystal's branch within 50 ms, and a narrower input domain made it stop at 31 us. The stand-ins now compare with a smooth tanh in a B-source (0.1 mV wide) into an ADC bridge, and the buffer's hysteresis is a digital set-reset latch.
+
+**The checker's summary was not found.** The first logic bench runs showed no `failures` line although the checker had run, because the script read ngspice's standard output while Icarus writes into ngspice's own log. The bench now reads the log. The checker also flushes its output after the lines it prints, because nothing flushes Icarus's output when ngspice ends; whether lines are lost without the flush was not tried.
