@@ -1,13 +1,12 @@
 `timescale 1ns / 1ps
 
 // Duty-cycling controller of the buntick amplifier, clocked by the crystal's own CLK.
-// After a start it waits for the upper comparator, counts the cycles the crystal takes
-// to decay between the two thresholds with the amplifier off (ND) and to grow back with
-// it on (NG), then alternates OFF for ND cycles and ON for NG + NG/16 cycles. Every OFF
-// ends with a check that the lower comparator still fires, and every 64th period is
-// measured afresh. Reset, MODE = 0 and any count under 64 keep the amplifier on. A start
-// that sees no upper comparator within START_CYCLES waits with the comparators off and
-// tries again, so a slow crystal does not keep both comparators on for good.
+// It counts the cycles the crystal takes to decay between the two thresholds with the
+// amplifier off (ND) and to grow back with it on (NG), then alternates OFF for ND cycles
+// and ON for NG + NG/16, checks CMP_LO at the end of every OFF and measures afresh every
+// 64th period. Every state has an exit: START and GROW give up after a bounded count, a
+// count under 64 holds the amplifier on, and each of these waits with the comparators off
+// before it starts again. Reset and MODE = 0 keep the amplifier on.
 
 module duty_cycle_fsm (
     input  logic clk,
@@ -34,6 +33,12 @@ module duty_cycle_fsm (
     // that never reaches 60 mV keeps the comparators on a fifth of the time.
     localparam int START_CYCLES = 65535;
     localparam int RETRY_CYCLES = 262143;
+
+    // Between the thresholds the large-signal gm is only about 0.8 of the small-signal
+    // one, so the least |Rneg| of 75 kOhm gives about 60 kOhm there. The growth from 40 to
+    // 60 mV then takes ln(1.5) tau_G = 0.18 s (5,971 cycles), with Lm = 6.74 kH and
+    // ESR = 30 kOhm. 16,384 cycles (0.5 s) still cover a crystal that sees 41 kOhm.
+    localparam int GROW_CYCLES = 16383;
 
     typedef enum logic [2:0] {
         IDLE  = 3'd0,
@@ -143,7 +148,7 @@ module duty_cycle_fsm (
                     timer_next = timer + 16'd1;
                 end
 
-            RETRY:
+            RETRY, HOLD:
                 if (retry == 18'(RETRY_CYCLES)) begin
                     state_next = START;
                     timer_next = '0;
@@ -155,6 +160,7 @@ module duty_cycle_fsm (
                 if (!lo) begin
                     state_next = GROW;
                     ng_next = '0;
+                    timer_next = '0;
                 end else if (!hi && nd != 16'hffff) begin
                     nd_next = nd + 16'd1;
                 end
@@ -163,14 +169,19 @@ module duty_cycle_fsm (
                 if (hi) begin
                     if (nd < SHORTEST || ng < SHORTEST) begin
                         state_next = HOLD;
+                        retry_next = '0;
                     end else begin
                         state_next = OFF;
                         timer_next = nd;
                         lo_late_next = 1'b0;
                         periods_next = '0;
                     end
-                end else if (lo && ng != 16'hffff) begin
-                    ng_next = ng + 16'd1;
+                end else if (timer == 16'(GROW_CYCLES)) begin
+                    state_next = RETRY;
+                    retry_next = '0;
+                end else begin
+                    timer_next = timer + 16'd1;
+                    if (lo && ng != 16'hffff) ng_next = ng + 16'd1;
                 end
 
             OFF: begin
@@ -201,8 +212,6 @@ module duty_cycle_fsm (
                     end
                 end
             end
-
-            HOLD: ;
 
             default:
                 state_next = IDLE;
