@@ -4,8 +4,9 @@
 // comparators, EN, CMP_EN and the state, measures ND and NG from the comparator edges on
 // its own, and counts every step that the state table does not allow: a wrong state
 // order, OFF and ON lengths off the measured ratio, a wrong end-of-OFF decision, a
-// re-measurement at another period than the 64th, and CMP_EN high out of turn. At the
-// rising edge of done it prints the failures and what it has seen.
+// re-measurement at another period than the 64th, a time-out or wait of the wrong length,
+// and CMP_EN high out of turn. At the rising edge of done it prints the failures and what
+// it has seen.
 
 module duty_cycle_checker #(
     parameter PREFIX = ""
@@ -30,6 +31,11 @@ module duty_cycle_checker #(
     localparam int TOLERANCE = 1;
     localparam int LARGEST = 65535;
 
+    // Time-outs and waits, as cycles spent in the state
+    localparam int START_CYCLES = 65536;
+    localparam int GROW_CYCLES = 16384;
+    localparam int WAIT_CYCLES = 262144;
+
     // From reset release, the reset and mode synchronisers take five cycles to reach START.
     localparam int SETTLE_CYCLES = 6;
     localparam int STOP_CYCLES = 3;
@@ -51,6 +57,7 @@ module duty_cycle_checker #(
     int remeasurements = 0;
     int end_of_off_misses = 0;
     int holds = 0;
+    int timeouts = 0;
 
     task automatic fail(input string what);
         failures++;
@@ -137,9 +144,9 @@ module duty_cycle_checker #(
         case (from)
             IDLE: return to == START;
             START: return to == DECAY || to == RETRY;
-            RETRY: return to == START;
+            RETRY, HOLD: return to == START;
             DECAY: return to == GROW;
-            GROW: return to == OFF || to == HOLD;
+            GROW: return to == OFF || to == HOLD || to == RETRY;
             OFF: return to == ON || to == START;
             ON: return to == OFF || to == START;
             default: return 1'b0;
@@ -196,8 +203,10 @@ module duty_cycle_checker #(
             if (previous == DECAY && (state == GROW) != !lo_before)
                 fail(lo_before ? "DECAY ended although CMP_LO came"
                                : "DECAY went on without CMP_LO");
-            if (previous == GROW && (state == OFF || state == HOLD) != hi_before)
-                fail(hi_before ? "GROW went on after CMP_HI" : "GROW ended without CMP_HI");
+            if (previous == GROW && hi_before && state != OFF && state != HOLD)
+                fail("GROW went on after CMP_HI");
+            if (previous == GROW && !hi_before && (state == OFF || state == HOLD))
+                fail("GROW ended without CMP_HI");
         end
 
         if (previous == GROW && state == OFF) begin
@@ -212,6 +221,38 @@ module duty_cycle_checker #(
             if (decay_count >= SHORTEST && grow_count >= SHORTEST)
                 fail($sformatf("HOLD after ND %0d and NG %0d", decay_count, grow_count));
         end
+    end
+
+    // Time-outs of START and GROW, and the waits of RETRY and HOLD
+    int state_cycles = 0;
+    int current_cycles;
+    bit overlong = 1'b0;
+    bit timed_out, waited;
+
+    function automatic int limit(input logic [2:0] value);
+        case (value)
+            START: return START_CYCLES;
+            GROW: return GROW_CYCLES;
+            RETRY, HOLD: return WAIT_CYCLES;
+            default: return 0;
+        endcase
+    endfunction
+
+    assign current_cycles = state == previous ? state_cycles + 1 : 1;
+    assign timed_out = (previous == START || previous == GROW) && state == RETRY;
+    assign waited = (previous == RETRY || previous == HOLD) && state == START;
+
+    always @(negedge clk) begin
+        state_cycles <= current_cycles;
+
+        overlong <= running && limit(state) != 0 && current_cycles > limit(state);
+        if (running && limit(state) != 0 && current_cycles > limit(state) && !overlong)
+            fail($sformatf("%s past its %0d cycles", name(state), limit(state)));
+
+        if (running && timed_out) timeouts++;
+        if (running && (timed_out || waited) && state_cycles != limit(previous))
+            fail($sformatf("%s to %s after %0d cycles, not %0d", name(previous), name(state),
+                           state_cycles, limit(previous)));
     end
 
     // OFF and ON lengths against the measured ratio
@@ -340,6 +381,7 @@ module duty_cycle_checker #(
             $display("%sremeasurements = %0d", prefix, remeasurements);
             $display("%send_of_off_misses = %0d", prefix, end_of_off_misses);
             $display("%sholds = %0d", prefix, holds);
+            $display("%stimeouts = %0d", prefix, timeouts);
             $display("%snd = %0d", prefix, decay_count);
             $display("%sng = %0d", prefix, grow_count);
             $display("%sfailures = %0d", prefix, failures);

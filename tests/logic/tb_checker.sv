@@ -201,6 +201,21 @@ module tb_checker;
         cycles(500);
         check(dut.fsm_check.holds == 1, "short ND: counted by the checker");
 
+        // HOLD waits and starts again, and the crystal has recovered by then
+        decay_cycles = DECAY_CYCLES;
+        wait_state(START, 270000, "short ND: START after the wait");
+        wait_state(OFF, 5000, "short ND: OFF after the wait");
+
+        // An amplitude that stops at 50 mV during GROW times out into RETRY
+        wait_state(DECAY, 80000, "stalled growth: DECAY");
+        saturation = 50.0;
+        wait_state(RETRY, 20000, "stalled growth: RETRY");
+        check(dut.fsm_check.timeouts == 1, "stalled growth: counted by the checker");
+        saturation = SATURATION;
+        wait_state(START, 270000, "stalled growth: START after the wait");
+        wait_state(OFF, 5000, "stalled growth: OFF after the wait");
+        cycles(2000);
+
         done = 1'b1;
         cycles(2);
         $display("checker_bench_misses = %0d", misses);
