@@ -277,6 +277,13 @@ module tb_sequence;
             check(en === 1'b1 && cmp_en === 1'b0 && dut.state == HOLD, "short ND: continuous");
         end
 
+        // HOLD tries again after the retry wait and, with the same crystal, holds again
+        wait_cycles = cycle - 2000;
+        wait_state(START, 270000, "short ND: START after the wait");
+        $display("note: HOLD left after %0d cycles", cycle - wait_cycles);
+        check(cycle - wait_cycles > 260000, "short ND: HOLD for the whole wait");
+        wait_state(HOLD, 20000, "short ND: HOLD again");
+
         // NG under 64
         restart(80.0, DECAY_CYCLES, 100.0);
         mode = 1'b1;
@@ -286,6 +293,14 @@ module tb_sequence;
             @(negedge clk);
             check(en === 1'b1 && cmp_en === 1'b0 && dut.state == HOLD, "short NG: continuous");
         end
+
+        // The crystal recovers during HOLD, and the next START measures and runs
+        growth_cycles = GROWTH_CYCLES;
+        wait_state(START, 270000, "short NG: START after the wait");
+        wait_state(OFF, 40000, "short NG: OFF after the wait");
+        lowest = 1000.0;
+        check_counts("after HOLD");
+        run_periods(1, "after HOLD");
 
         // ND of about 70. After an ON, CMP_EN rises at the start of an OFF this short, so
         // blanking leaves only the last few cycles of the check window. The sequence must
@@ -352,6 +367,30 @@ module tb_sequence;
         lowest = 1000.0;
         check_counts("recovered crystal");
         run_periods(2, "recovered crystal");
+
+        // The amplitude stops at 50 mV during GROW. GROW gives up after 16,384 cycles and
+        // waits in RETRY, and the crystal recovers during the wait.
+        restart(80.0, DECAY_CYCLES, GROWTH_CYCLES);
+        mode = 1'b1;
+        wait_state(DECAY, 5000, "stalled growth: DECAY reached");
+        saturation = 50.0;
+        wait_state(GROW, 20000, "stalled growth: GROW reached");
+        wait_cycles = cycle;
+        wait_state(RETRY, 20000, "stalled growth: GROW times out");
+        $display("note: GROW timed out after %0d cycles at %.1f mV", cycle - wait_cycles,
+                 amplitude);
+        check(cycle - wait_cycles == 16384, "stalled growth: GROW for exactly 16,384 cycles");
+        check(amplitude > LOWER && amplitude < UPPER, "stalled growth: amplitude between");
+        cycles(1);
+        check(en === 1'b1 && cmp_en === 1'b0, "stalled growth: amplifier on, comparators off");
+        saturation = SATURATION;
+        wait_cycles = cycle;
+        wait_state(START, 270000, "stalled growth: START tried again");
+        check(cycle - wait_cycles > 260000, "stalled growth: retry after the whole wait");
+        wait_state(OFF, 40000, "stalled growth: OFF reached");
+        lowest = 1000.0;
+        check_counts("after stalled growth");
+        run_periods(2, "after stalled growth");
 
         $display("directed_failures = %0d", failures);
         $finish;
