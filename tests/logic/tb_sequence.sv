@@ -10,6 +10,18 @@ module tb_sequence;
     localparam real DECAY_CYCLES = 14746.0;
     localparam real GROWTH_CYCLES = 4424.0;
 
+    // Growth and decay of the model's slow_cold and fast_hot fits at code 011 (duty_cycled
+    // bench, 2026-12-23). Each is tau = 2 Lm / R in cycles, with R the ESR less the large-
+    // signal |Rneg| that the fit gives with EN high, or the ESR plus the loss with EN low
+    // (gm, isat and gout scaled by keep), averaged over ln(A) from 40 to 60 mV.
+    localparam real COLD_DECAY_CYCLES = 13006.0;
+    localparam real COLD_GROWTH_CYCLES = 4229.0;
+    localparam real HOT_DECAY_CYCLES = 10484.0;
+    localparam real HOT_GROWTH_CYCLES = 4172.0;
+
+    // The clock buffer must give edges down to 10 mV, a quarter of the lower threshold
+    localparam real CLOCK_LOWEST = 10.0;
+
     localparam int IDLE = 0, START = 1, DECAY = 2, GROW = 3, OFF = 4, ON = 5, HOLD = 6, RETRY = 7;
 
     logic clk = 1'b0;
@@ -188,7 +200,7 @@ module tb_sequence;
     endtask
 
     initial begin
-        int starts, ons;
+        int starts, ons, late_ons;
         int wait_cycles;
         int previous;
 
@@ -391,6 +403,44 @@ module tb_sequence;
         lowest = 1000.0;
         check_counts("after stalled growth");
         run_periods(2, "after stalled growth");
+
+        // Drift after the measurement (review F4). The crystal is measured with the
+        // slow_cold rates and runs 20 periods with them, which lets the amplitude creep up
+        // to the clamp. It then runs with the fast_hot rates, where the decay is faster,
+        // so the amplitude falls in every period. The end-of-OFF check must send the
+        // machine back to START before CLK could stop, and never let an OFF end in ON
+        // below the lower threshold.
+        restart(80.0, COLD_DECAY_CYCLES, COLD_GROWTH_CYCLES);
+        mode = 1'b1;
+        wait_state(OFF, 60000, "drift: OFF reached");
+        check_counts("drift, slow_cold");
+        run_periods(20, "drift, slow_cold");
+        decay_cycles = HOT_DECAY_CYCLES;
+        growth_cycles = HOT_GROWTH_CYCLES;
+        lowest = 1000.0;
+        ons = 0;
+        late_ons = 0;
+        wait_cycles = 0;
+        previous = dut.state;
+        while (dut.state != START && wait_cycles < 500000) begin
+            @(posedge clk);
+            #1;
+            wait_cycles++;
+            if (dut.state == ON && previous == OFF) begin
+                ons++;
+                if (amplitude < LOWER - 0.5) late_ons++;
+            end
+            previous = dut.state;
+        end
+        $display("note: drift: START after %0d ON periods and %0d cycles, lowest %.1f mV", ons,
+                 wait_cycles, lowest);
+        check(dut.state == START, "drift: measured again");
+        check(late_ons == 0, "drift: no ON after the amplitude fell below the lower threshold");
+        check(lowest > CLOCK_LOWEST, "drift: amplitude kept above the clock buffer's least");
+        wait_state(OFF, 60000, "drift: OFF after the new measurement");
+        lowest = 1000.0;
+        check_counts("drift, fast_hot");
+        run_periods(2, "drift, fast_hot");
 
         $display("directed_failures = %0d", failures);
         $finish;
