@@ -70,6 +70,21 @@ Failures met while building buntick, each with its cause and the fix that went i
 
 **START could last for ever.** With a crystal that never reaches the upper threshold, START kept both comparators on, about 34 nW, so duty-cycled mode cost more than continuous mode. START now gives up after 65,536 cycles (2.0 s), against 17,600 cycles for the slowest growth from the clock's first edge (10 mV) to 60 mV at the specification's least |Rneg| of 75 kOhm, and the new state RETRY holds the amplifier on with the comparators off for 262,144 cycles before START is tried again. The Icarus sequence bench runs a crystal that levels off at 55 mV through two time-outs and then lets it recover.
 
+**GROW and HOLD had no exit.** GROW left only on CMP_HI, and HOLD never left. A crystal whose amplitude settled between the thresholds after a CMP_HI in START (code 001 with a weak crystal, a drift after the measurement, or a comparator that trips early) kept both comparators on for good, about 30 nW, more than the whole macro. A single count under 64 ended duty cycling until MODE or RESET_N toggled. GROW now gives up after 16,384 cycles (0.5 s) and goes to RETRY. HOLD waits as RETRY does, 262,144 cycles with EN high and CMP_EN low, and then goes to START, so a crystal whose counts have become long enough returns to duty cycling. Every state now has an exit.
+
+The GROW bound comes from the slowest growth that the specification allows. Between the thresholds the large-signal gm is only about 0.8 of the small-signal one, so the least |Rneg| of 75 kOhm gives about 60 kOhm there. With tau_G = 2·Lm/(|Rneg| - ESR), Lm = 6.74 kH and an ESR of 30 kOhm, tau_G is 0.45 s and the growth from 40 to 60 mV takes ln(1.5)·tau_G = 0.18 s (5,971 cycles). The bound is 2.7 times that, and a crystal that sees only 41 kOhm still grows through it.
+
+The Icarus sequence testbench has a case for each exit. An amplitude clamped at 50 mV during GROW must time out after exactly 16,384 cycles and measure again after the wait. A short ND must hold, start again after the wait and hold again, and a short NG whose crystal recovers during HOLD must return to duty cycling. The checker around the model allows the new exits and counts a time-out or a wait of any other length as a failure.
+
+**Drift from slow_cold to fast_hot after a measurement.** The sequence testbench also runs the drift of the design review's case F4. Its behavioural crystal is measured with the growth and decay of the model's slow_cold fit, runs 20 periods with them and then switches to those of the fast_hot fit. We take each time constant as 2·Lm/R, where R is the ESR less the fit's large-signal |Rneg| with EN high, or the ESR plus the fit's loss with EN low (gm, isat and gout scaled by keep), averaged over ln(A) from 40 to 60 mV. The fits come from `signoff sim signoff/buntick.toml duty_cycled --corner slow_cold` and `--corner fast_hot` (commit b578b62, 2026-12-23, model fitted to the extracted core and the schematic comparators).
+
+| Fit | tau_G | tau_D | NG | ND |
+|---|---|---|---|---|
+| slow_cold | 4,229 cycles (0.129 s) | 13,006 cycles (0.397 s) | 1,715 | 5,273 |
+| fast_hot | 4,172 cycles (0.127 s) | 10,484 cycles (0.320 s) | 1,691 | 4,251 |
+
+The same conversion between each fit's own thresholds gives NG 1,441 and ND 4,395 at slow_cold and 1,766 and 4,068 at fast_hot, where the duty_cycled runs themselves show about 1,440 and 4,410, and 1,760 and 4,090 (read from their EN edges, which the runs keep on a 10 us grid). In the model the growth hardly moves with temperature, but the decay is 19% faster at fast_hot, because the amplifier with EN low adds about 12 kOhm of loss there against 4 kOhm at slow_cold. A period measured at slow_cold therefore loses 6.4% of its amplitude at fast_hot, which the extra sixteenth of ON does not cover. In the testbench run (`sh tests/logic/run.sh`, commit 30c913f, 2026-12-23, Icarus with the behavioural crystal) the amplitude had crept up to the bench's 90 mV clamp, fell for five periods after the switch, and the end-of-OFF check sent the machine to START at 39.0 mV. It measured ND 4,250 and NG 1,691 and ran on. A scratch copy of the RTL without the end-of-OFF check, which was not kept, let the same case fall to 3.1 mV, below the 10 mV down to which the clock buffer must give edges. The testbench keeps its thresholds at 40 and 60 mV for both fits. The fits' lower threshold rises from 42 to 50 mV towards fast_hot, which would make the end-of-OFF check act earlier.
+
 ## Comparators
 
 **Hysteresis made ngspice stop.** Six forms of hysteresis were tried after the current-starved stage: a feedback capacitor on its output, a switched 2 nA pull-up, capacitors from the first or second inverter back to either input, a slowed copy of the first inverter and a transistor latch. Each made some mismatch samples stop with "timestep too small", from 0.4% to 90% of runs, where a fast edge couples into a nanoamp node. Without hysteresis none of about 350 runs stopped, and OUT still gives one clean pulse per cycle in simulation. The comparators therefore have no hysteresis yet, which leaves noise chatter near threshold to the state machine's catch flags. This is listed in `signoff/pending`.
