@@ -11,9 +11,9 @@ module tb_sequence;
     localparam real GROWTH_CYCLES = 4424.0;
 
     // Growth and decay of the model's slow_cold and fast_hot fits at code 011 (duty_cycled
-    // bench, 2026-12-23). Each is tau = 2 Lm / R in cycles, with R the ESR less the large-
-    // signal |Rneg| that the fit gives with EN high, or the ESR plus the loss with EN low
-    // (gm, isat and gout scaled by keep), averaged over ln(A) from 40 to 60 mV.
+    // bench at b578b62, 2026-12-23). Each is tau = 2 Lm / R in cycles, with R the ESR less
+    // the large-signal |Rneg| that the fit gives with EN high, or the ESR plus the loss
+    // with EN low (gm, isat and gout scaled by keep), averaged over ln(A) from 40 to 60 mV.
     localparam real COLD_DECAY_CYCLES = 13006.0;
     localparam real COLD_GROWTH_CYCLES = 4229.0;
     localparam real HOT_DECAY_CYCLES = 10484.0;
