@@ -10,6 +10,18 @@ module tb_sequence;
     localparam real DECAY_CYCLES = 14746.0;
     localparam real GROWTH_CYCLES = 4424.0;
 
+    // Growth and decay of the model's slow_cold and fast_hot fits at code 011 (duty_cycled
+    // bench at b578b62, 2026-12-23). Each is tau = 2 Lm / R in cycles, with R the ESR less
+    // the large-signal |Rneg| that the fit gives with EN high, or the ESR plus the loss
+    // with EN low (gm, isat and gout scaled by keep), averaged over ln(A) from 40 to 60 mV.
+    localparam real COLD_DECAY_CYCLES = 13006.0;
+    localparam real COLD_GROWTH_CYCLES = 4229.0;
+    localparam real HOT_DECAY_CYCLES = 10484.0;
+    localparam real HOT_GROWTH_CYCLES = 4172.0;
+
+    // The clock buffer must give edges down to 10 mV, a quarter of the lower threshold
+    localparam real CLOCK_LOWEST = 10.0;
+
     localparam int IDLE = 0, START = 1, DECAY = 2, GROW = 3, OFF = 4, ON = 5, HOLD = 6, RETRY = 7;
 
     logic clk = 1'b0;
@@ -188,7 +200,7 @@ module tb_sequence;
     endtask
 
     initial begin
-        int starts, ons;
+        int starts, ons, late_ons;
         int wait_cycles;
         int previous;
 
@@ -277,6 +289,13 @@ module tb_sequence;
             check(en === 1'b1 && cmp_en === 1'b0 && dut.state == HOLD, "short ND: continuous");
         end
 
+        // HOLD tries again after the retry wait and, with the same crystal, holds again
+        wait_cycles = cycle - 2000;
+        wait_state(START, 270000, "short ND: START after the wait");
+        $display("note: HOLD left after %0d cycles", cycle - wait_cycles);
+        check(cycle - wait_cycles > 260000, "short ND: HOLD for the whole wait");
+        wait_state(HOLD, 20000, "short ND: HOLD again");
+
         // NG under 64
         restart(80.0, DECAY_CYCLES, 100.0);
         mode = 1'b1;
@@ -286,6 +305,14 @@ module tb_sequence;
             @(negedge clk);
             check(en === 1'b1 && cmp_en === 1'b0 && dut.state == HOLD, "short NG: continuous");
         end
+
+        // The crystal recovers during HOLD, and the next START measures and runs
+        growth_cycles = GROWTH_CYCLES;
+        wait_state(START, 270000, "short NG: START after the wait");
+        wait_state(OFF, 40000, "short NG: OFF after the wait");
+        lowest = 1000.0;
+        check_counts("after HOLD");
+        run_periods(1, "after HOLD");
 
         // ND of about 70. After an ON, CMP_EN rises at the start of an OFF this short, so
         // blanking leaves only the last few cycles of the check window. The sequence must
@@ -352,6 +379,68 @@ module tb_sequence;
         lowest = 1000.0;
         check_counts("recovered crystal");
         run_periods(2, "recovered crystal");
+
+        // The amplitude stops at 50 mV during GROW. GROW gives up after 16,384 cycles and
+        // waits in RETRY, and the crystal recovers during the wait.
+        restart(80.0, DECAY_CYCLES, GROWTH_CYCLES);
+        mode = 1'b1;
+        wait_state(DECAY, 5000, "stalled growth: DECAY reached");
+        saturation = 50.0;
+        wait_state(GROW, 20000, "stalled growth: GROW reached");
+        wait_cycles = cycle;
+        wait_state(RETRY, 20000, "stalled growth: GROW times out");
+        $display("note: GROW timed out after %0d cycles at %.1f mV", cycle - wait_cycles,
+                 amplitude);
+        check(cycle - wait_cycles == 16384, "stalled growth: GROW for exactly 16,384 cycles");
+        check(amplitude > LOWER && amplitude < UPPER, "stalled growth: amplitude between");
+        cycles(1);
+        check(en === 1'b1 && cmp_en === 1'b0, "stalled growth: amplifier on, comparators off");
+        saturation = SATURATION;
+        wait_cycles = cycle;
+        wait_state(START, 270000, "stalled growth: START tried again");
+        check(cycle - wait_cycles > 260000, "stalled growth: retry after the whole wait");
+        wait_state(OFF, 40000, "stalled growth: OFF reached");
+        lowest = 1000.0;
+        check_counts("after stalled growth");
+        run_periods(2, "after stalled growth");
+
+        // Drift after the measurement (review F4). The crystal is measured with the
+        // slow_cold rates and runs 20 periods with them, which lets the amplitude creep up
+        // to the clamp. It then runs with the fast_hot rates, where the decay is faster,
+        // so the amplitude falls in every period. The end-of-OFF check must send the
+        // machine back to START before CLK could stop, and never let an OFF end in ON
+        // below the lower threshold.
+        restart(80.0, COLD_DECAY_CYCLES, COLD_GROWTH_CYCLES);
+        mode = 1'b1;
+        wait_state(OFF, 60000, "drift: OFF reached");
+        check_counts("drift, slow_cold");
+        run_periods(20, "drift, slow_cold");
+        decay_cycles = HOT_DECAY_CYCLES;
+        growth_cycles = HOT_GROWTH_CYCLES;
+        lowest = 1000.0;
+        ons = 0;
+        late_ons = 0;
+        wait_cycles = 0;
+        previous = dut.state;
+        while (dut.state != START && wait_cycles < 500000) begin
+            @(posedge clk);
+            #1;
+            wait_cycles++;
+            if (dut.state == ON && previous == OFF) begin
+                ons++;
+                if (amplitude < LOWER - 0.5) late_ons++;
+            end
+            previous = dut.state;
+        end
+        $display("note: drift: START after %0d ON periods and %0d cycles, lowest %.1f mV", ons,
+                 wait_cycles, lowest);
+        check(dut.state == START, "drift: measured again");
+        check(late_ons == 0, "drift: no ON after the amplitude fell below the lower threshold");
+        check(lowest > CLOCK_LOWEST, "drift: amplitude kept above the clock buffer's least");
+        wait_state(OFF, 60000, "drift: OFF after the new measurement");
+        lowest = 1000.0;
+        check_counts("drift, fast_hot");
+        run_periods(2, "drift, fast_hot");
 
         $display("directed_failures = %0d", failures);
         $finish;
