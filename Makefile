@@ -49,9 +49,9 @@ logic:
 flow:
 	sh flow/run.sh
 
-# whole circuit on transistors, typical corner
-oscillator: rtl
-	$(SIGNOFF) sim signoff/buntick.toml oscillator --corner typical
+# whole circuit on transistors, typical corner (about 5 minutes)
+oscillator: rtl model layout
+	$(SIGNOFF) sim signoff/buntick.toml oscillator --corner typical --out build/signoff/oscillator
 
 # loss that the oscillator bench's integration adds to the bare crystal (outside CI)
 crystal-loss:

@@ -36,53 +36,60 @@ xfsm clk cmp_lo cmp_hi mode reset_n en cmp_en settle vddd 0 fsm_cosim
 xload clk_load clk vddh 0 sg13g2_buf_1
 cw_clk clk 0 10f
 
-* Gear at 0.1 us steps adds about 6 kOhm of loss to the crystal (make crystal-loss)
-* and keeps the period error near 40 ppm. Trapezoidal integration rings on the buffer's
-* high-impedance nodes and stops with "timestep too small". With the default abstol and
-* chgtol, runs stopped with "timestep too small" at clock buffer edges (cause unrecorded,
-* or on NBIAS), where the buffer and NBIAS move by picoamperes. abstol 0.1 pA and
-* chgtol 1e-15 ran through every such case found, at about 10% more run time.
-.option method=gear abstol=1e-13 chgtol=1e-15
+* Gear at 0.1 us steps adds about 6 kOhm of loss to the crystal (make crystal-loss, which
+* runs the bare crystal at the same step and reltol 1e-3) and keeps the period error near
+* 40 ppm. Trapezoidal integration rings on the buffer's high-impedance nodes and stops with
+* "timestep too small". With the default abstol and chgtol, runs stopped with "timestep too
+* small" at clock buffer edges, where the buffer and NBIAS move by picoamperes. abstol
+* 0.1 pA and chgtol 1e-15 ran through every such case found. reltol 1e-3 instead of the
+* project's 1e-4 takes a third fewer steps, and the figures moved by less than their
+* spread over the run.
+.option method=gear abstol=1e-13 chgtol=1e-15 reltol=1e-3
 .param tmax=0.1u
-.tran 0.1u 10m 0 {tmax}
+.tran 0.1u 4m 0 {tmax}
 .control
 set num_threads=1
 save v(clk) v(ref90) v(vdda) v(vddh) v(xi) v(xo) v(ibias) i(vdda) i(vddl) i(vddh) i(v.xq.vkick)
 run
 
-* frequency over 160 periods at 90% of VDDH
-meas tran t_first when v(clk)=v(ref90) td=4m rise=1
-meas tran t_last when v(clk)=v(ref90) td=4m rise=161
-let clk_freq_hz = 160 / (t_last - t_first)
+* XI's mean and the supplies' currents settle within 1 ms of the reset's release, the
+* clock buffer's bias within another 0.5 ms. Every figure is taken over whole CLK
+* periods from 1 ms on.
+meas tran t_first when v(clk)=v(ref90) td=1m rise=1
+meas tran t_last when v(clk)=v(ref90) td=1m rise=91
+let clk_freq_hz = 90 / (t_last - t_first)
 
-* analog power, logic supply excluded
-meas tran ia avg i(vdda) from=5m to=10m
-meas tran il avg i(vddl) from=5m to=10m
-meas tran ih avg i(vddh) from=5m to=10m
-meas tran va avg v(vdda) from=5m to=10m
-meas tran vh avg v(vddh) from=5m to=10m
+* analog power over the same 90 periods, logic supply excluded
+meas tran ia avg i(vdda) from=$&t_first to=$&t_last
+meas tran il avg i(vddl) from=$&t_first to=$&t_last
+meas tran ih avg i(vddh) from=$&t_first to=$&t_last
+meas tran va avg v(vdda) from=$&t_first to=$&t_last
+meas tran vh avg v(vddh) from=$&t_first to=$&t_last
 let vdda_nw = -ia * va * 1e9
 let vddl_nw = -il * va * 1e9
 let vddh_nw = -ih * vh * 1e9
 let power_nw = vdda_nw + vddl_nw + vddh_nw
 
-* motional current amplitude, early and late
-meas tran im_early_max max i(v.xq.vkick) from=4m to=5m
-meas tran im_early_min min i(v.xq.vkick) from=4m to=5m
-meas tran im_late_max max i(v.xq.vkick) from=9m to=10m
-meas tran im_late_min min i(v.xq.vkick) from=9m to=10m
-let im_early_na = (im_early_max - im_early_min) / 2 * 1e9
-let im_late_na = (im_late_max - im_late_min) / 2 * 1e9
+* Motional current amplitude from its rms over ten periods, early and late. The rms
+* ignores a single-step spike of the current, which a max and min would read.
+meas tran t_early when v(clk)=v(ref90) td=1m rise=1
+meas tran t_early_end when v(clk)=v(ref90) td=1m rise=11
+meas tran t_late when v(clk)=v(ref90) td=1m rise=81
+meas tran t_late_end when v(clk)=v(ref90) td=1m rise=91
+meas tran im_early rms i(v.xq.vkick) from=$&t_early to=$&t_early_end
+meas tran im_late rms i(v.xq.vkick) from=$&t_late to=$&t_late_end
+let im_early_na = im_early * sqrt(2) * 1e9
+let im_late_na = im_late * sqrt(2) * 1e9
 let growth_pct = (im_late_na / im_early_na - 1) * 100
 
-* DC points under oscillation
-meas tran xi_mean avg v(xi) from=9m to=10m
-meas tran xo_mean avg v(xo) from=9m to=10m
-meas tran xo_low min v(xo) from=9m to=10m
-meas tran xo_high max v(xo) from=9m to=10m
-meas tran nbias_mean avg v(ibias) from=9m to=10m
-meas tran xi_low min v(xi) from=9m to=10m
-meas tran xi_high max v(xi) from=9m to=10m
+* DC points under oscillation, over the last ten periods
+meas tran xi_mean avg v(xi) from=$&t_late to=$&t_late_end
+meas tran xo_mean avg v(xo) from=$&t_late to=$&t_late_end
+meas tran xo_low min v(xo) from=$&t_late to=$&t_late_end
+meas tran xo_high max v(xo) from=$&t_late to=$&t_late_end
+meas tran nbias_mean avg v(ibias) from=$&t_late to=$&t_late_end
+meas tran xi_low min v(xi) from=$&t_late to=$&t_late_end
+meas tran xi_high max v(xi) from=$&t_late to=$&t_late_end
 meas tran xi_start find v(xi) at=0
 let xi_mean_mv = xi_mean * 1000
 let xi_peak_mv = (xi_high - xi_low) / 2 * 1000
@@ -95,9 +102,9 @@ let nbias_mv = nbias_mean * 1000
 print clk_freq_hz power_nw vdda_nw vddl_nw vddh_nw im_early_na im_late_na growth_pct
 print xi_mean_mv xi_peak_mv xi_shift_mv xo_mean_mv xo_swing_mv drive_nw nbias_mv
 
-* CLK duty over 50 whole periods from 8 ms, once the buffer's bias has followed XI's mean
+* CLK duty over the last 50 whole periods
 let clk_half = 0.5 * vh
-let clk_start = 8m
+meas tran clk_start when v(clk)=v(ref90) td=1m rise=41
 let clk_high = 0
 let clk_ok = 1
 let k = 0
@@ -129,7 +136,7 @@ if clk_ok = 1
   let clk_duty_pct = 100 * clk_high / (clk_last - clk_first)
   print clk_duty_pct
 else
-  echo "oscillator: CLK did not run for 50 periods after 8 ms"
+  echo "oscillator: CLK did not run for 50 periods after 2.2 ms"
 end
 .endc
 .end
