@@ -7,25 +7,30 @@
 vbuf vddl_buf 0 {vdd}
 vlsl vddl_ls 0 {vdd}
 vlsh vddh_ls 0 {vddh}
-vamp vdda 0 {vdd}
 vhigh vddh 0 {vddh}
 
-* bias reference, IBIAS from VDDH through a source of finite output impedance
+* Bias reference: IBIAS from VDDH through a source of finite output impedance into a copy
+* of amp_core's composite diode and its 0.5 pF decoupling. The whole amp_core here cost
+* three quarters of the run time, and it fed nothing but NBIAS. Against the bench with
+* amp_core the duty moved by -0.14% at typical, -0.09% at slow_cold and -0.43% at
+* fast_hot, where amp_core's own leakage into NBIAS is missing. The oscillator bench
+* has the buffer on the real NBIAS.
 ibias vddh nbias 2n
 ribias vddh nbias 10g
-xamp amp_xi amp_xo nbias vddh 0 vddh vddh settle vdda vddh 0 amp_core
-camp_xi amp_xi 0 6p
-camp_xo amp_xo 0 6p
+xref_top nbias nbias ref_mid 0 sg13_lv_nmos w=2u l=2u as=1.1p ad=1.1p ps=5.1u pd=5.1u
+xref_bot1 ref_mid nbias 0 0 sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xref_bot2 ref_mid nbias 0 0 sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xcnb nbias 0 cap_cmim w=18.3u l=18.3u
 
 * SETTLE through a kit buffer, high for the first 50 us
 vsettle settle_in 0 pulse({vddh} 0 50u 20n 20n 1 2)
 xsettle settle settle_in vddh 0 sg13g2_buf_1
 
 * XI: sine behind the crystal's ESR, DC level near the amplifier's (0.33 V at typical)
-* The sine starts as SETTLE falls, because the amplifier's own switch shorts XI to XO
-* while SETTLE is high. The mean then steps up by 15 mV at 0.4 ms, which is what the
+* The sine starts as SETTLE falls, as in the circuit, where amp_core's own switch shorts
+* XI to XO while SETTLE is high. The mean then steps up by 15 mV at 0.1 ms, which is what the
 * amplifier's XI mean rises by at 45 mV of amplitude, and the figures are taken 2.4 ms later.
-vmean xi_mean 0 pwl(0 {0.6*vdd} 0.4m {0.6*vdd} 0.45m {0.6*vdd+mean_step})
+vmean xi_mean 0 pwl(0 {0.6*vdd} 0.1m {0.6*vdd} 0.15m {0.6*vdd+mean_step})
 vxi xi_src xi_mean dc 0 sin(0 {amplitude} 32768 50u)
 rxi xi_src xi 30k
 cxi xi 0 6p
@@ -39,27 +44,29 @@ xroot root_out clk vddh 0 sg13g2_buf_1
 cwire clk 0 17f
 
 * Gear integration: trapezoidal stops with a timestep too small on nbias at fast_hot.
-* Tight tolerances, because gp moves by picoamperes on a 0.3 pF node.
+* Tight tolerances, because gp moves by picoamperes on a 0.3 pF node. reltol 1e-3 stopped
+* with a timestep too small on nbias at some corner with every abstol, chgtol and vntol
+* tried, so the bench keeps the project's 1e-4.
 .option method=gear abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
-save v(vddh) v(vdda) v(clk) v(xi) v(clkl) v(xbuf.gp) v(xbuf.st1) i(vbuf) i(vlsl) i(vlsh)
+save v(vddh) v(vddl_buf) v(clk) v(xbuf.gp) v(xbuf.st1) i(vbuf) i(vlsl) i(vlsh)
 * steps of at most 250 ns: 100 ns took a fifth longer and moved the duty by 0.004%
-tran 20n 3m 0 250n
+tran 20n 2.7m 0 250n
 
 let vh = mean(v(vddh))
-let vl = mean(v(vdda))
+let vl = mean(v(vddl_buf))
 let half = 0.5 * vh
 let period = 1 / 32768
 let window = 5 * period
 
 * bias settling after the step, from gp averaged over five whole periods
-let t_end = 3m - window - 2u
-meas tran gp_final avg v(xbuf.gp) from=$&t_end to=2.998m
-meas tran st1_final avg v(xbuf.st1) from=$&t_end to=2.998m
-let t_a = 0.6m
+let t_end = 2.7m - window - 2u
+meas tran gp_final avg v(xbuf.gp) from=$&t_end to=2.698m
+meas tran st1_final avg v(xbuf.st1) from=$&t_end to=2.698m
+let t_a = 0.3m
 let t_a_end = t_a + window
-let t_b = 1.1m
+let t_b = 0.8m
 let t_b_end = t_b + window
 meas tran gp_a avg v(xbuf.gp) from=$&t_a to=$&t_a_end
 meas tran gp_b avg v(xbuf.gp) from=$&t_b to=$&t_b_end
@@ -79,7 +86,7 @@ else
 end
 
 * duty over five whole cycles at the end of the run
-let start = 2.8m
+let start = 2.5m
 let high = 0
 let k = 1
 let ok = 1
@@ -123,7 +130,7 @@ if ok = 1
   print buffer_nw
   print shifter_nw
 else
-  echo "clock_duty: CLK did not toggle five times after 2.8 ms"
+  echo "clock_duty: CLK did not toggle five times after 2.5 ms"
 end
 .endc
 .end
