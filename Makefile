@@ -63,9 +63,10 @@ crossings: rtl layout
 
 # re-enable steps with the crystal near 50 mV, three corners (outside CI)
 reenable: rtl layout
-	for corner in typical slow_cold fast_hot; do \
-	  $(SIGNOFF) sim runs/outside.toml reenable --corner $$corner --out build/signoff/reenable-$$corner & \
-	done; wait
+	$(SIGNOFF) sim runs/outside.toml reenable --corner typical --out build/signoff/reenable-typical & \
+	$(SIGNOFF) sim runs/outside.toml reenable --corner slow_cold --out build/signoff/reenable-slow_cold & \
+	wait
+	$(SIGNOFF) sim runs/outside.toml reenable --corner fast_hot --out build/signoff/reenable-fast_hot
 
 # the working amplitude from starts below and above it, three corners (outside CI)
 working-amplitude: rtl layout
