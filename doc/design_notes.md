@@ -106,18 +106,29 @@ Both thresholds sit 1.6 to 3.8 mV below their trip-bench values, within the 5 mV
 
 **No DC solution at slow_cold with the comparators in place.** Their inputs and bias node hang on pseudo-resistors of about 1 POhm at 0 C, and ngspice fell back on its 10 us transient operating point, which left XI at 128 mV and XO at 0.49 V. The rneg bench read +344 kOhm at slow_cold and the oscillator's buffer never switched. With SETTLE high the DC solution converges at once. The state machine therefore drives SETTLE through an inverting output cell (its RTL output is `settle_n`), so SETTLE is high at the operating point, where d_cosim drives every output low, exactly as at a real power-up. The rneg bench cannot hold SETTLE high, so its operating point comes from 20 ms of transient settling.
 
-**Re-enable steps (finding F5).** `make reenable` (2026-12-23, amp_core extracted, other blocks schematic) runs the whole circuit with the crystal near 50 mV (90 nA), EN low from 4 to 9 ms through a kit buffer, and compares XI's and XO's means over one period either side of each EN edge.
+**Re-enable steps (finding F5).** `make reenable` runs the whole circuit with the crystal near 50 mV (90 nA), EN low from 4 to 9 ms through a kit buffer, and compares XI's and XO's means over one period either side of each EN edge. The deck then matches every crystal cycle from 3 ms on to its CLK edge. A cycle runs from one rising zero crossing of the motional current to the next, and its edge is the first CLK rising edge at VDDH/2 inside it, so the lag is that edge's time after the crossing. A cycle without an edge counts as lost, and every further edge in a cycle counts as extra. The cycle still open at 12 ms is left out, because its edge falls after the end of the run. The settled lag is the mean over the last 0.5 ms before each EN edge and before the end, and the phase step is the settled lag after an edge minus the one before it. The settling time runs from the EN edge to the first cycle after which the lag stays within 20 ns of its new settled value. As in the oscillator bench, Gear at 0.1 us adds about 6 kOhm of loss to the crystal.
+
+The figures come from `signoff sim runs/outside.toml reenable --corner CORNER --out build/signoff/reenable-CORNER` at commit a7697d4 (2026-12-23, amp_core extracted, other blocks schematic).
 
 | | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| XI step, EN falls | -2.4 mV | -2.5 mV | -2.8 mV |
-| XO step, EN falls | -11.1 mV | -11.5 mV | -13.5 mV |
-| XI step, EN rises | +0.2 mV | +0.4 mV | +1.6 mV |
-| XO step, EN rises | -0.3 mV | +0.8 mV | +6.1 mV |
-| Motional current at 3 to 4 ms and 11 to 12 ms | 92.7, 93.5 nA | 92.7, 93.7 nA | 92.7, 93.1 nA |
-| Crystal cycles and CLK rising edges, 3 to 12 ms | 295, 294 | 295, 294 | 295, 294 |
+| XI step, EN falls | -2.4 mV | -2.3 mV | -2.7 mV |
+| XO step, EN falls | -10.7 mV | -11.4 mV | -13.2 mV |
+| XI step, EN rises | +0.3 mV | +0.6 mV | +1.6 mV |
+| XO step, EN rises | -0.1 mV | +0.8 mV | +6.1 mV |
+| Motional current at 3 to 4 ms and 11 to 12 ms | 92.6, 93.4 nA | 92.7, 93.6 nA | 92.8, 93.3 nA |
+| Crystal cycles checked | 294 | 294 | 294 |
+| Lost and extra CLK edges | 0, 0 | 0, 0 | 0, 0 |
+| Lag, EN high before (3.5 to 4 ms) | 9.28 us | 9.51 us | 9.30 us |
+| Lag, EN low (8.5 to 9 ms) | 9.68 us | 9.90 us | 9.64 us |
+| Lag, EN high after (11.5 to 12 ms) | 9.27 us | 9.48 us | 9.30 us |
+| Lag range, 3 to 12 ms | 8.74 to 9.73 us | 9.19 to 9.93 us | 9.22 to 9.66 us |
+| Phase step, EN falls | +0.40 us | +0.38 us | +0.34 us |
+| Phase step, EN rises | -0.41 us | -0.42 us | -0.34 us |
+| Settling within 20 ns, EN falls | 4.2 ms | 4.1 ms | 3.0 ms |
+| Settling within 20 ns, EN rises | 2.1 ms | 2.1 ms | 1.0 ms |
 
-Every XI step is under the 5 mV that F5 allows. The count of CLK edges is one short of the crystal's cycles at every corner. The deck counts the motional current's rising zero crossings and CLK's rising edges in the same window, and CLK lags the motional current, so a crossing just before 12 ms can have its edge after the end of the run. A check of each CLK period, which would tell a lost edge from the window's end, was not run. With chgtol 1e-15 all three corners stopped with "timestep too small" within 2 ms of an EN edge (Benches, the 200 nA stop).
+Every crystal cycle has exactly one CLK edge at every corner, and every XI step is under the 5 mV that F5 allows. The earlier count of 294 edges against 295 cycles came from the last crossing before 12 ms, whose edge falls after the run's end. The phase does not step and settle at once. At typical, read period by period from the run's raw file, the lag rises by 0.22 us in the first 0.5 ms after EN falls, peaks at 9.73 us near 6.9 ms and then drifts back down by about 30 ns per ms, so the off interval ends before the lag has settled and the settling time after EN falls mostly counts the return from that peak. When EN rises the lag drops by 0.93 us to 8.74 us within 0.3 ms and climbs back over the next 2 ms. XI's mean moves on the same time scale. It ends the off interval 8.8 mV above its value before EN fell at typical (4.9 mV at slow_cold, -1.7 mV at fast_hot), and after EN rises it falls by 8.5 mV within 0.5 ms at typical (4.8 mV at slow_cold, +1.6 mV at fast_hot), while the one-period step reads +0.3 mV. The deck bounds the one-period step only, and no run with a longer off interval was made.
 
 **Crossings.** `make crossings` runs each block's shortest benches at the crossings of the specification's ranges that the three corners leave out (runs of 2026-12-23, amp_core as noted, every other block schematic). The amplifier's benches ran on its schematic, with NG's tracking bias but before the layout was merged and before the stability bench carried the buffer's loop. The clock benches ran with the extracted amplifier and the current buffer and level shifter. The trip figures are in the comparators' notes above. No block stopped working and no row was missed at any crossing.
 
