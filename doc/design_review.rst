@@ -122,3 +122,13 @@ The first circuit was run again on a clean clone, the oscillator deck was starte
      - major
      - START gives up after 65,536 cycles and RETRY waits 262,144 cycles with the comparators off before START is tried again.
      - Directed cases in the Icarus sequence bench: a crystal that levels off at 55 mV through two time-outs, then recovers.
+   * - W2
+     - GROW left only on CMP_HI and HOLD never left, so a crystal whose amplitude settled between the thresholds kept both comparators on for good (about 30 nW), and one count under 64 ended duty cycling until MODE or RESET_N toggled.
+     - major
+     - GROW gives up after 16,384 cycles, 2.7 times the slowest growth between the thresholds at the specification's least negative resistance, and goes to RETRY. HOLD waits as RETRY does and then starts again (Design notes, State machine).
+     - Directed cases in the Icarus sequence bench: an amplitude clamped at 50 mV during GROW, short ND and short NG through HOLD, and the drift of F4 from the slow_cold to the fast_hot rates of the model's fits. The checker around the model counts a time-out or wait of any other length as a failure.
+   * - W5
+     - The re-enable run counted 294 CLK edges against 295 crystal cycles. Read period by period, every cycle had its edge and the missing one fell after the run's end.
+     - minor
+     - The deck now matches each crystal cycle to its CLK edge and drops the cycle still open at the end. No circuit change.
+     - ``make reenable``: 0 lost and 0 extra edges in 294 cycles at every corner, with the lag of CLK behind the crystal and its course after each EN edge (Design notes, Whole circuit).

@@ -82,6 +82,23 @@ Drive is set by a 2 nA bias current into IBIAS and a 3-bit binary leg code on CO
 
 Every self-biased node is shorted by SETTLE while RESET_N is low and then biased through a pseudo-resistor whose conductance a copy of the bias current sets, so it keeps its value over the corners. The clock buffer's input is biased by two current sources that st1 steers, so its bias follows XI's mean within a millisecond and holds the clock near 50% duty. With a crystal that never reaches the upper threshold, the state machine gives up its start after 65,536 cycles and tries again after a wait with the comparators off.
 
+## State machine
+
+The state machine (`rtl/duty_cycle_fsm.sv`) runs on CLK. Reset and MODE = 0 hold it in IDLE with the amplifier on. With MODE = 1 it measures the decay from the upper to the lower threshold with the amplifier off (ND cycles) and the growth back with it on (NG cycles), and then alternates OFF and ON in that ratio. Every state has an exit, so no crystal can keep the comparators on for good.
+
+| State | EN | CMP_EN | Leaves when |
+|---|---|---|---|
+| IDLE | 1 | 0 | at once, to START (held here by reset or MODE = 0) |
+| START | 1 | 1 | CMP_HI is seen, to DECAY; no CMP_HI within 65,536 cycles, to RETRY |
+| DECAY | 0 | 1 | a cycle comes without CMP_LO, to GROW; ND counts the cycles between the thresholds |
+| GROW | 1 | 1 | CMP_HI is seen, to OFF, or to HOLD if ND or NG is under 64; no CMP_HI within 16,384 cycles, to RETRY |
+| OFF | 0 | 1 in its last 128 cycles | ND cycles have passed, to ON; to START if CMP_LO was not seen in the last 16 cycles |
+| ON | 1 | 0 | NG + NG/16 cycles have passed, to OFF; every 64th time to START |
+| HOLD | 1 | 0 | 262,144 cycles have passed, to START |
+| RETRY | 1 | 0 | 262,144 cycles have passed, to START |
+
+Comparator events are ignored for 66 cycles after CMP_EN rises. The GROW bound is 2.7 times the slowest growth from 40 to 60 mV at the specification's least negative resistance (75 kOhm small-signal, about 60 kOhm between the thresholds).
+
 ## Pins
 
 | Pin | Range | Use |

@@ -36,7 +36,17 @@ Failures met while building buntick, each with its cause and the fix that went i
 
 **NBIAS kicked by the buffer and the leg switches.** The reference diode is a 17 MOhm node, and the gates of the buffer's second stage and of every sink hang on it. A MIM now decouples NBIAS inside amp_core. At 2 pF it held NBIAS low for 180 us after power-up at slow_cold, past the 100 us SETTLE pulse, and the buffer_startup bench saw no clean edge. It is 0.5 pF, which charges in 45 us.
 
-**Amplifier output pushed to VDDA on a sudden start.** A crystal started at 40 mV makes the PMOS current rectify, and until XI's mean has risen (through the 0.4 GOhm feedback, about 3 ms) XO sits near 0.5 V. The oscillator bench therefore measures growth only from 4 ms on.
+**Amplifier output pushed to VDDA on a sudden start.** A crystal started at 40 mV makes the PMOS current rectify, and until XI's mean has moved to its value under oscillation XO sits near 0.5 V. On the first circuit that took about 3 ms, so the oscillator bench measured growth only from 4 ms on. With the present amp_core (extracted) XI's mean is within 1 mV of its value under oscillation 0.9 ms after the reset's release, the VDDA current within 2% after 1.3 ms and the buffer's gp within 0.5 mV after 0.5 ms (hand run of the oscillator deck at typical for 5 ms, reltol 1e-3, 2026-12-23), so the bench now takes every figure from 1 ms on.
+
+**CI time.** The sign-off runs took about 184 CPU-minutes, most of it in three benches: clock_duty (33 runs of 2 minutes), oscillator (3 runs of 20 to 27 minutes) and trip (90 runs of 25 seconds). Nearly all of a whole-circuit run goes into loading the devices (100 of 112 seconds per simulated millisecond at typical), and the steps crowd at the clock edges, about 300 points per edge. The benches were made leaner without dropping a row, corner or sample:
+
+| Bench | Change | CPU per run at typical, before and after |
+|---|---|---|
+| oscillator | 4 ms instead of 10 ms, every figure over whole periods from 1 ms, reltol 1e-3 (a third fewer steps; the crystal's step stays 0.1 us with Gear) | 1130 s, 316 s |
+| clock_duty | NBIAS from a copy of amp_core's reference diode instead of a whole idle amp_core, mean step at 0.1 ms instead of 0.4 ms | 122 s, 31 s |
+| trip | reltol 1e-3 | 25 s, 12 s |
+
+reltol 1e-3 did not serve the clock_duty bench. With abstol, chgtol and vntol varied in turn, some corner always stopped with "timestep too small" on NBIAS or on a sink node of the idle amp_core, so that bench keeps 1e-4. trtol 25 cut the points at the edges by a third but not the time, because each point took more Newton iterations. The copy of the reference diode moved the clock_duty figures by -0.14% at typical, -0.09% at slow_cold and -0.43% at fast_hot, where amp_core's own leakage into NBIAS is missing, and widened the 3 sigma spread of 30 mismatch samples from 46.2 to 53.7% to 45.9 to 54.7% (sigma 1.47%, within the sampling error of 30 samples). The same copy in the model's buffer fit halved the smallest amplitude for a full-swing edge (1.6 to 0.8 mV at typical) and with it the start-up time, so the fit keeps the whole amp_core. The trip bench gave the same trip points at reltol 1e-3 as at 1e-4 in eight mismatch samples at typical, two of them 1 mV apart, the ramp's step.
 
 **A start from 200 nA stopped at 0.38 ms.** The first circuit, started at 200 nA of motional current, stopped at typical with "timestep too small" and no node named. A dump of every node over the last 20 us showed the stop on a clock buffer edge, with clk_low halfway through its swing and the level shifter's input inverter switching. The same edge ran through with abstol 0.1 pA, with chgtol 1e-16, or with 20 fF on clk_low, but not with itl4 raised to 100. Later runs of the revised circuit stopped the same way on NBIAS ("trouble with node ibias"), at a level-shifter edge or within 2 ms of an EN edge, and a 1 pF NBIAS decoupling capacitor made the slow_cold case stop earlier. No device or node was found that causes it. The oscillator deck runs with abstol 0.1 pA and chgtol 1e-15 (10% more run time), which ran through every whole-circuit start tried, and the reenable deck, whose EN edges stopped every corner at chgtol 1e-15, runs chgtol 1e-16 at twice the run time.
 
