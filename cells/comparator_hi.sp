@@ -1,5 +1,5 @@
 * comparator_hi: amplitude comparator on VDDH. OUT pulses high once in each crystal cycle whose XI peak
-* exceeds XI's mean by about 60 mV (67 mV in the trip bench at 27 C). A PMOS-input five-transistor OTA
+* exceeds XI's mean by about 60 mV (66 mV in the trip bench at 27 C). A PMOS-input five-transistor OTA
 * (10 nA tail) with the threshold built into its pair: XI side 13 units, reference side 4, so it
 * balances at n*UT*ln(13/4) (n = 1.55 for these thick-oxide units) over the coupling ratio (about 0.9).
 * Then a current-starved stage and the output inverters. CMP_EN low: OUT low, leakage only.
@@ -66,24 +66,25 @@ xswx XG SETTLE VB VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1
 xswr RG SETTLE VB VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same on the reference side (matched leakage and charge injection)
 
 * Input pair: thick-oxide PMOS units W/L 3/5 (15 um2, sigma Vt 1.16 mV), separate instances,
-* in one n-well tied to TAIL (no body effect: keeps TAIL low enough for VDDH = 1.08 V at slow_cold)
-xinx1 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 1 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx2 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 2 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx3 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 3 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx4 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 4 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx5 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 5 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx6 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 6 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx7 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 7 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx8 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 8 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx9 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 9 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx10 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 10 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx11 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 11 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx12 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 12 of 13; thick oxide: no gate leakage into the GOhm input node
-xinx13 DX XG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 13 of 13; thick oxide: no gate leakage into the GOhm input node
-xinr1 N1 RG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ reference-side unit 1 of 4
-xinr2 N1 RG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ reference-side unit 2 of 4
-xinr3 N1 RG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ reference-side unit 3 of 4
-xinr4 N1 RG TAIL TAIL sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ reference-side unit 4 of 4
+* in one n-well on VDDH. A well on TAIL rose with TAIL at every CMP_EN edge and its gate capacitance
+* kicked XG further than RG, which took milliseconds to decay. The body effect lifts TAIL to 0.94 V at slow_cold.
+xinx1 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 1 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx2 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 2 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx3 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 3 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx4 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 4 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx5 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 5 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx6 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 6 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx7 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 7 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx8 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 8 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx9 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 9 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx10 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 10 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx11 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 11 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx12 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 12 of 13; thick oxide: no gate leakage into the GOhm input node
+xinx13 DX XG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ XI-side unit 13 of 13; thick oxide: no gate leakage into the GOhm input node
+xinr1 N1 RG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ reference-side unit 1 of 4
+xinr2 N1 RG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ reference-side unit 2 of 4
+xinr3 N1 RG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ reference-side unit 3 of 4
+xinr4 N1 RG TAIL VDDH sg13_hv_pmos w=3u l=5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ reference-side unit 4 of 4
 
 * NMOS mirror load, diode on the XI side, output N1 on the reference side
 xldx DX DX VSS VSS sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load diode, 40 um2 (sigma Vt 0.6 mV): the largest term of the trip mismatch; larger loads slow the DX pole, which raised both trips by 20% at 96 um2
