@@ -86,7 +86,7 @@ set num_threads=1
 let tmax = 2e-6
 let da = 0.00025
 let nlead = 4
-let nafter = 24
+let nafter = 28
 
 * coarse thresholds
 * CMP_EN held high, 1.5 mV a cycle from 32 mV on copy lo and from 50 mV on copy hi
@@ -122,12 +122,14 @@ let coarse_ok = tran1.ok
 let lo_coarse = tran1.lo_coarse
 let hi_coarse = tran1.hi_coarse
 
-* Fine ramps at da a cycle from nlead cycles before the end of the blanking. Each copy's threshold
-* lies 2 to 3.5 mV above its amplitude at the end of the blanking, so the comparator stays quiet
-* for at least the first cycle after it unless its threshold has moved down by 2 mV or more.
+* Fine ramps at da a cycle from nlead cycles before the end of the blanking. Each copy's steady
+* threshold lies 2.5 to 4 mV above its amplitude at the end of the blanking. A comparator that
+* fires in the first cycle after the blanking gives that cycle's amplitude, which then bounds its
+* threshold from above and lies more than 2 mV below the steady one.
+if coarse_ok > 0.5
 let ts = tb - nlead / fx
-let a_lo = lo_coarse - 0.0035 - nlead * da
-let a_hi = hi_coarse - 0.0035 - nlead * da
+let a_lo = lo_coarse - 0.004 - nlead * da
+let a_hi = hi_coarse - 0.004 - nlead * da
 let tstop = tb + nafter / fx
 alterparam ts = $&ts
 alterparam a_lo = $&a_lo
@@ -157,13 +159,13 @@ let e = (d[1,$&k] - d[0,$&m]) gt 0.5
 let te = vecmin(t + 10 * (1 - e * late))
 let c = floor((te - ts) * fx)
 let lo_steady = a_lo + da * (c + 0.25)
-let ok = (te lt 1) * (c gt nlead)
+let ok = (te lt 1) * (c ge nlead)
 let d = v(outhi_hi) gt vh
 let e = (d[1,$&k] - d[0,$&m]) gt 0.5
 let te = vecmin(t + 10 * (1 - e * late))
 let c = floor((te - ts) * fx)
 let hi_steady = a_hi + da * (c + 0.25)
-let ok = ok * (te lt 1) * (c gt nlead)
+let ok = ok * (te lt 1) * (c ge nlead)
 setplot const
 let steady_ok = tran2.ok
 let lo_steady = tran2.lo_steady
@@ -190,7 +192,7 @@ let e = (d[1,$&k] - d[0,$&m]) gt 0.5
 let te = vecmin(t + 10 * (1 - e * late))
 let c = floor((te - ts) * fx)
 let lo_enable = a_lo + da * (c + 0.25)
-let ok = (te lt 1) * (c gt nlead)
+let ok = (te lt 1) * (c ge nlead)
 * an edge is false when its cycle's peak lies more than 2 mV below the comparator's steady
 * threshold, or when it comes in the last quarter of a cycle, away from any peak
 let false = e * (((amp_lo lt (lo_steady - 0.002)) + (phase ge 0.75)) gt 0)
@@ -206,14 +208,16 @@ let false = false + e * (((amp_hi lt (hi_steady - 0.002)) + (phase ge 0.75)) gt 
 let te = vecmin(t + 10 * (1 - e * late))
 let c = floor((te - ts) * fx)
 let hi_enable = a_hi + da * (c + 0.25)
-let ok = ok * (te lt 1) * (c gt nlead)
+let ok = ok * (te lt 1) * (c ge nlead)
 let false_late = mean(false * late) * length(t)
 let false_blank = mean(false * blank) * length(t)
 setplot const
 let enable_ok = tran3.ok
+end
 
 * a threshold that was not found leaves its figure unprinted
-if coarse_ok * steady_ok > 0.5
+if coarse_ok > 0.5
+if steady_ok > 0.5
   let lo_steady_mv = lo_steady * 1000
   let hi_steady_mv = hi_steady * 1000
   print lo_steady_mv hi_steady_mv
@@ -225,6 +229,7 @@ if coarse_ok * steady_ok > 0.5
     let hi_shift_mv = (tran3.hi_enable - hi_steady) * 1000
     print lo_shift_mv hi_shift_mv
   end
+end
 end
 .endc
 .end
