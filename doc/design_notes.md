@@ -74,6 +74,24 @@ Failures met while building buntick, each with its cause and the fix that went i
 
 **Hysteresis made ngspice stop.** Six forms of hysteresis were tried after the current-starved stage: a feedback capacitor on its output, a switched 2 nA pull-up, capacitors from the first or second inverter back to either input, a slowed copy of the first inverter and a transistor latch. Each made some mismatch samples stop with "timestep too small", from 0.4% to 90% of runs, where a fast edge couples into a nanoamp node. Without hysteresis none of about 350 runs stopped, and OUT still gives one clean pulse per cycle in simulation. The comparators therefore have no hysteresis yet, which leaves noise chatter near threshold to the state machine's catch flags. This is listed in `signoff/pending`.
 
+**Thresholds low for milliseconds after CMP_EN rose.** With CMP_EN low the tail mirror is off and TAIL droops towards the inputs' bias VB. The input units had their n-well on TAIL, so at each CMP_EN rise the well stepped up with TAIL (0.35 to 0.69 V at typical, 0.46 to 0.88 V at slow_cold, 0.21 to 0.46 V at fast_hot), and each unit's gate-to-well capacitance of about 26 fF carried the step into its input. XG holds 9 or 13 units and RG 4, both behind 2 pF, so XG rose 19 mV (lower) and 34 mV (upper) above RG at typical, and the difference decayed with the 1.7 to 4.6 ms coupling time constant. The design review's trip runs with CMP_EN low at the operating point read thresholds 2 to 10 mV low for a ramp started at the end of the 66-cycle blanking, and both comparators fired with no signal at typical and slow_cold. The wells are now on VDDH, which does not move when the tail switches. The body effect lifts TAIL to 0.86 V at typical and 0.94 V at slow_cold (0.14 V below VDDH, still enough for the tail mirror), and lowers the thresholds by up to 4 mV at fast_hot.
+
+The kick seen on XG - RG after the rise, referred to XI through the coupling ratio of 0.9, before and after the change (hand runs of the trip bench's circuit with no sine, CMP_EN low at the operating point, schematic comparators, amp_core extracted, commit b578b62 with and without the change, 2026-12-23):
+
+| Shift of the threshold, mV, at | 0.5 ms | 1 ms | 2 ms | 3.5 ms | within 2 mV from | within 1 mV from |
+|---|---|---|---|---|---|---|
+| lower, typical, wells on TAIL | -14.8 | -11.1 | -7.0 | -4.1 | 5.7 ms | about 8 ms |
+| upper, typical, wells on TAIL | -25.9 | -18.4 | -10.9 | -6.0 | about 7 ms | about 9 ms |
+| lower, slow_cold, wells on TAIL | -17.9 | -14.1 | -9.4 | -6.0 | about 8 ms | about 11 ms |
+| upper, slow_cold, wells on TAIL | -32.1 | -24.1 | -14.9 | -8.9 | about 9 ms | about 12 ms |
+| lower, fast_hot, wells on TAIL | -10.3 | -7.2 | -3.9 | -1.7 | 3.2 ms | 4.5 ms |
+| upper, fast_hot, wells on TAIL | -17.8 | -11.8 | -6.0 | -2.5 | 3.9 ms | 5.2 ms |
+| lower, every corner, wells on VDDH | -0.4 to -0.6 | -0.3 to -0.5 | -0.1 to -0.4 | -0.1 to -0.3 | the rise | the rise |
+| upper, typical and fast_hot, wells on VDDH | -0.6 to -0.8 | -0.4 to -0.7 | -0.2 to -0.5 | -0.1 to -0.3 | the rise | the rise |
+| upper, slow_cold, wells on VDDH | -1.0 | -0.9 | -0.7 | -0.5 | the rise | 0.4 ms |
+
+"The rise" means from the first figure, 20 us after CMP_EN rises, once the tail has turned on. Times marked "about" are extrapolated from the decay between 4 and 6 ms. These are offsets, not ramps. The trip_enable bench ramps the sine by 0.25 mV a cycle so that each threshold is reached 10 to 16 cycles after the blanking. With the wells on VDDH it reads shifts of -0.5 and -0.5 mV at typical, -0.25 and -0.75 mV at slow_cold and -0.25 and -0.25 mV at fast_hot (lower and upper), with no false pulse (`signoff sim signoff/buntick.toml trip_enable --corner X`, schematic comparators, amp_core extracted, 2026-12-23). With the lower comparator's wells put back on TAIL (the planted fault `comparator_lo_well_on_tail`) it fires in the first cycle after the blanking at every corner, which gives -3.0, -2.75 and -3.5 mV and 4, 3 and 6 false pulses. The steady thresholds there are 44.9 and 65.4 mV at typical, 41.4 and 59.9 mV at slow_cold and 46.4 and 69.4 mV at fast_hot. The lower comparator still gives one pulse about 7 us after CMP_EN rises at typical and slow_cold, from the start-up of its second stage rather than its inputs, and the blanking hides it. The trip bench reads 45.25 and 66.25 mV at typical, 41.25 and 60.25 mV at slow_cold and 46.25 and 70.25 mV at fast_hot, against 46.25 and 67.25, 42.25 and 59.25, and 50.25 and 74.25 mV with the wells on TAIL (`signoff sim signoff/buntick.toml trip --corner X --samples 0`). Thirty mismatch samples of the trip bench at typical give a difference of 11.7 to 28.5 mV as mean and 3 sigma (`signoff sim signoff/buntick.toml trip --corner typical -j 3`, 2026-12-23). The gate-to-well capacitance now loads XG instead of following it, so the coupling bench reads 3.12 and 3.23 ms at typical, 4.67 and 4.83 ms at slow_cold and 1.76 and 1.83 ms at fast_hot (lower and upper). VDDH current of both comparators at typical is 2.34 nA with CMP_EN low and 29.1 nA with it high, against 2.35 and 29.2 nA before (hand runs above).
+
 **Thin-oxide input pair leaked into the GOhm inputs.** The thin-oxide gates leak 0.3 to 3 pA each, which pulled the two inputs several millivolts apart and was still settling after milliseconds. The input units are thick-oxide `sg13_hv_pmos`. Their larger slope factor (about 1.55) moved the ratios to 9:4 and 13:4 for 40 and 60 mV.
 
 **Input ripple into NBIAS and rectifying SETTLE switches.** The XI-side pseudo-resistor passed about 1 nA of 32 kHz ripple into NBIAS at fast_hot, and thin-oxide SETTLE switches rectified the input's mean by 14 mV there, where NBIAS is only 46 mV. The pseudo-resistors then met at their own node VB, fed from NBIAS through a third pseudo-resistor and held by 1 pF (VB now has a bias of its own, below), and the SETTLE switches are thick-oxide devices.
