@@ -83,6 +83,8 @@ bdone done 0 v = min(v(fired_lo), v(fired_hi))
 
 .control
 set num_threads=1
+* Steps of up to 2 us keep the 2 ms of blanking cheap; the sine's own truncation error holds
+* them near 0.3 us while it runs. reset clears every save and stop, so each run repeats them.
 let tmax = 2e-6
 let da = 0.00025
 let nlead = 4
