@@ -47,9 +47,9 @@ xlhi yhi outhi vddh 0 sg13g2_inv_1
 
 * Trapezoidal integration stopped with 'timestep too small' on the lower OTA output in
 * 1 of 30 mismatch samples at typical. The bench has no crystal, so Gear costs nothing here.
-* reltol 1e-3 rather than the project's 1e-4 halves the run time and gave the same trip
-* points at every corner.
-.option method=gear reltol=1e-3
+* reltol 3e-4 rather than the project's 1e-4 takes 40% less time. At 1e-3, 2 of 90 runs
+* stopped with a timestep too small (on xlo.gx and on nbias); at 3e-4 none of 90 did.
+.option method=gear reltol=3e-4
 
 .control
 set num_threads=1
