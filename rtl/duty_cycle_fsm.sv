@@ -19,10 +19,15 @@ module duty_cycle_fsm (
     output logic settle_n
 );
 
+    // The comparators' thresholds are within 1 mV of their steady values 0.4 ms (13 cycles)
+    // after CMP_EN rises from a long time low, at every corner. The blanking ignores their
+    // events for 32 cycles plus the synchroniser, which also hides the single output pulse
+    // that the lower comparator can give 7 us after the rise. CMP_EN then rises early
+    // enough in OFF for the blanking and the 16-cycle check window, with margin.
     localparam int SYNC_STAGES = 2;
-    localparam int BLANK_CYCLES = 64 + SYNC_STAGES;
+    localparam int BLANK_CYCLES = 32 + SYNC_STAGES;
     localparam int SHORTEST = 64;
-    localparam int CHECK_LEAD = 128;
+    localparam int CHECK_LEAD = 64;
     localparam int CHECK_WINDOW = 16;
     localparam int PERIODS = 64;
 

@@ -23,9 +23,9 @@ module duty_cycle_checker #(
 );
 
     localparam int SYNC_STAGES = 2;
-    localparam int BLANK_CYCLES = 64 + SYNC_STAGES;
+    localparam int BLANK_CYCLES = 32 + SYNC_STAGES;
     localparam int SHORTEST = 64;
-    localparam int CHECK_LEAD = 128;
+    localparam int CHECK_LEAD = 64;
     localparam int CHECK_WINDOW = 16;
     localparam int PERIODS = 64;
     localparam int TOLERANCE = 1;
@@ -343,7 +343,7 @@ module duty_cycle_checker #(
         end
     end
 
-    // CMP_EN in OFF. It must be high in the last 128 cycles and low before them.
+    // CMP_EN in OFF. It must be high in the last 64 cycles and low before them.
     int off_length = 0;
     int lead_cycles = 0;
     bit lead_broken = 1'b0;

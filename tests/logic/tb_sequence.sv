@@ -131,7 +131,7 @@ module tb_sequence;
         else if (dut.state == DECAY)
             check(en === 1'b0 && cmp_en === 1'b1, "DECAY outputs");
         else if (dut.state == OFF)
-            check(en === 1'b0 && cmp_en === (dut.timer <= 128), "OFF outputs");
+            check(en === 1'b0 && cmp_en === (dut.timer <= 64), "OFF outputs");
         check(settle === !reset_n, "SETTLE follows RESET_N");
     end
 
@@ -181,7 +181,7 @@ module tb_sequence;
     endtask
 
     // Runs whole OFF and ON periods and checks each OFF ends into ON with CMP_EN up for
-    // exactly the last 128 cycles.
+    // exactly the last 64 cycles.
     task automatic run_periods(input int count, input string name);
         int lead;
         repeat (count) begin
@@ -191,7 +191,7 @@ module tb_sequence;
                 @(negedge clk);
                 if (dut.state == OFF && cmp_en) lead++;
             end
-            check(lead == 128, {name, ": CMP_EN up for the last 128 cycles of OFF"});
+            check(lead == 64, {name, ": CMP_EN up for the last 64 cycles of OFF"});
             @(posedge clk);
             #1;
             check(dut.state == ON, {name, ": OFF ends into ON"});
@@ -314,9 +314,8 @@ module tb_sequence;
         check_counts("after HOLD");
         run_periods(1, "after HOLD");
 
-        // ND of about 70. After an ON, CMP_EN rises at the start of an OFF this short, so
-        // blanking leaves only the last few cycles of the check window. The sequence must
-        // still keep running and hold the amplitude.
+        // ND of about 70, just above the shortest count that duty cycles. CMP_EN is up for
+        // most of such an OFF. The sequence must still keep running and hold the amplitude.
         restart(80.0, 175.0, 250.0);
         mode = 1'b1;
         wait_state(OFF, 10000, "ND near 70: first OFF");
