@@ -51,8 +51,10 @@ xlhi yhi outhi vddh 0 sg13g2_inv_1
 
 * Gear, as in the trip bench, where trapezoidal integration stopped in 1 sample of 30. With the
 * default charge tolerance a step spanned a whole OUT edge, which then read up to 40 ns, so the
-* tolerance is below the few fC that a minimum inverter's node moves.
-.option method=gear chgtol=1e-17
+* tolerance is below the few fC that a minimum inverter's node moves. With it alone the typical
+* run stopped with a timestep too small on the bias mirror, so abstol is tightened as in the
+* oscillator bench.
+.option method=gear chgtol=1e-17 abstol=1e-13
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 .param fx=32768
 .param tset=20u
 .param ten=40u
-.param nblank=66
+.param nblank=34
 .param tb={ten + nblank / fx}
 .csparam fx={fx}
 .csparam ten={ten}
@@ -25,11 +25,13 @@
 vdda vdda 0 {vdd}
 vddh vddh 0 {vddh}
 
-* IBIAS: ideal 2 nA into a PMOS mirror (1:1, L = 10 um), one output for each copy
-iref pref 0 2n
-xpref pref pref vddh vddh sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xpout_lo nbias_lo pref vddh vddh sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xpout_hi nbias_hi pref vddh vddh sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* IBIAS for each copy: 2 nA from VDDH with 10 GOhm of output resistance, as in the
+* oscillator bench. A PMOS mirror fed by an ideal 2 nA stopped with a timestep too small
+* on its diode node.
+ibias_lo vddh nbias_lo 2n
+rbias_lo vddh nbias_lo 10G
+ibias_hi vddh nbias_hi 2n
+rbias_hi vddh nbias_hi 10G
 
 * The sine starts at a PWL edge, so that the step lands on a breakpoint: a bare start inside the
 * B-source made ngspice stop with 'timestep too small' there.
@@ -78,12 +80,14 @@ cfired_hi fired_hi 0 1p
 rfired_hi fired_hi 0 1t
 bdone done 0 v = min(v(fired_lo), v(fired_hi))
 
-* Gear, as in the trip bench
-.option method=gear
+* Gear, as in the trip bench. NBIAS moves by picoamperes when CMP_EN switches the
+* comparators' bias copies, and the runs stopped there with a timestep too small until
+* abstol and chgtol were tightened as in the oscillator bench. reltol 3e-4 as in the trip bench.
+.option method=gear abstol=1e-13 chgtol=1e-15 reltol=3e-4
 
 .control
 set num_threads=1
-* Steps of up to 2 us keep the 2 ms of blanking cheap; the sine's own truncation error holds
+* Steps of up to 2 us keep the 1 ms of blanking cheap; the sine's own truncation error holds
 * them near 0.3 us while it runs. reset clears every save and stop, so each run repeats them.
 let tmax = 2e-6
 let da = 0.00025

@@ -122,6 +122,11 @@ The first circuit was run again on a clean clone, the oscillator deck was starte
      - major
      - START gives up after 65,536 cycles and RETRY waits 262,144 cycles with the comparators off before START is tried again.
      - Directed cases in the Icarus sequence bench: a crystal that levels off at 55 mV through two time-outs, then recovers.
+   * - W1
+     - After CMP_EN had been low, both comparators fired within 20 us of its rise with no signal, and a ramp started at the end of the 66-cycle blanking read thresholds 3 to 8 mV low (41.25/60.25 mV at typical, 34.25/49.25 mV at slow_cold against 46.25/67.25 and 42.25/59.25 mV with CMP_EN held high).
+     - major
+     - The input units' n-well was on TAIL, which droops with the tail off and steps up by 0.25 to 0.42 V when CMP_EN rises, kicking XG (9 or 13 units) against RG (4 units). The wells are now on VDDH, so the thresholds are within 1 mV of steady 0.4 ms after the rise. The blanking (34 cycles) and CHECK_LEAD (64 cycles) were then set from that settling (Design notes, Comparators and State machine).
+     - Rows comparator_lo_enable_shift, comparator_hi_enable_shift (-2 to 2 mV) and comparator_false_pulses (0) on the trip_enable bench at every corner, with the planted fault comparator_lo_well_on_tail. The model's comparator stand-ins take the shifts from the same bench.
    * - W2
      - GROW left only on CMP_HI and HOLD never left, so a crystal whose amplitude settled between the thresholds kept both comparators on for good (about 30 nW), and one count under 64 ended duty cycling until MODE or RESET_N toggled.
      - major

@@ -7,6 +7,9 @@ namespace eval fit {
 
     # leg code of the amplifier that is fitted, CODE[2:0]
     variable code 011
+
+    # the state machine's blanking after CMP_EN rises, as in the RTL
+    variable blank_cycles 34
 }
 
 proc fit::fail {message} {
@@ -337,10 +340,12 @@ print load_c
     return $model
 }
 
-# Comparator thresholds above XI's mean and their coupling time constants, from the
-# project's trip and coupling decks; their VDDH current with CMP_EN high and low.
+# Comparator thresholds above XI's mean, their shift at the end of the blanking after a
+# long time with CMP_EN low, and their coupling time constants, from the project's trip,
+# trip_enable and coupling decks; their VDDH current with CMP_EN high and low.
 proc fit::comparators {model} {
     set trip [figures [spice fit_trip [plain_deck benches/trip.sp]] {lo_mv hi_mv}]
+    set enable [figures [spice fit_trip_enable [plain_deck benches/trip_enable.sp]] {lo_shift_mv hi_shift_mv}]
     set coupling [figures [spice fit_coupling [plain_deck benches/coupling.sp]] {lo_tau_ms hi_tau_ms}]
     set vq [dict get $model vq]
     set body "
@@ -378,6 +383,9 @@ print cmp_on_a cmp_off_a
     foreach name {lo_mv hi_mv} {
         dict set model $name [dict get $trip $name]
     }
+    foreach name {lo_shift_mv hi_shift_mv} {
+        dict set model $name [dict get $enable $name]
+    }
     foreach name {lo_tau_ms hi_tau_ms} {
         dict set model $name [dict get $coupling $name]
     }
@@ -385,6 +393,20 @@ print cmp_on_a cmp_off_a
         dict set model $name [dict get $current $name]
     }
     return $model
+}
+
+# A comparator's threshold in volts
+proc fit::threshold {model side} {
+    return [format %.6g [expr {[dict get $model ${side}_mv] / 1000.0}]]
+}
+
+# A comparator's threshold shift in volts at the rise of CMP_EN, from its shift at the end
+# of the blanking and the coupling's time constant
+proc fit::enable_shift {model side} {
+    variable blank_cycles
+    set blank [expr {$blank_cycles / 32768.0}]
+    set tau [expr {[dict get $model ${side}_tau_ms] / 1000.0}]
+    return [format %.6g [expr {[dict get $model ${side}_shift_mv] / 1000.0 * exp($blank / $tau)}]]
 }
 
 # Clock buffer and level shifter: XI's sine grows by 0.2 mV a cycle from 0.4 ms, once
@@ -478,7 +500,7 @@ print buffer_low_a buffer_high_a
 
 proc fit::report {model} {
     foreach name {gm gout gin rfb cin cout cfb vq keep isat ion ioff load_c
-                  lo_mv hi_mv lo_tau_ms hi_tau_ms cmp_on_a cmp_off_a amin_mv clk_delay
+                  lo_mv hi_mv lo_shift_mv hi_shift_mv lo_tau_ms hi_tau_ms cmp_on_a cmp_off_a amin_mv clk_delay
                   clk_inverted buffer_low_a buffer_high_a} {
         if {[dict exists $model $name]} {
             puts "fit_$name = [format %.6g [dict get $model $name]]"
@@ -519,8 +541,18 @@ rlo_mean xi_copy lo_mean 1G
 clo_mean lo_mean 0 [format %.6g [expr {[dict get $model lo_tau_ms] * 1e-12}]]
 rhi_mean xi_copy hi_mean 1G
 chi_mean hi_mean 0 [format %.6g [expr {[dict get $model hi_tau_ms] * 1e-12}]]
-blo_level lo_level 0 v = 0.5 * (1 + tanh((v(xi) - v(lo_mean) - [format %.6g [expr {[dict get $model lo_mv] / 1000.0}]]) / 1e-4))
-bhi_level hi_level 0 v = 0.5 * (1 + tanh((v(xi) - v(hi_mean) - [format %.6g [expr {[dict get $model hi_mv] / 1000.0}]]) / 1e-4))
+
+* After CMP_EN rises each threshold is off by its shift from the trip_enable bench at
+* the end of the blanking, decaying with the coupling's time constant. age is CMP_EN
+* through that time constant, so it is 0 after a long time with CMP_EN low.
+aage_bridge \[cmp_en_d\] \[cmp_en_level\] age_dac
+.model age_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
+rlo_age cmp_en_level lo_age 1G
+clo_age lo_age 0 [format %.6g [expr {[dict get $model lo_tau_ms] * 1e-12}]]
+rhi_age cmp_en_level hi_age 1G
+chi_age hi_age 0 [format %.6g [expr {[dict get $model hi_tau_ms] * 1e-12}]]
+blo_level lo_level 0 v = 0.5 * (1 + tanh((v(xi) - v(lo_mean) - [threshold $model lo] - [enable_shift $model lo] * (1 - v(lo_age))) / 1e-4))
+bhi_level hi_level 0 v = 0.5 * (1 + tanh((v(xi) - v(hi_mean) - [threshold $model hi] - [enable_shift $model hi] * (1 - v(hi_age))) / 1e-4))
 acmp_bridge \[lo_level hi_level\] \[lo_raw hi_raw\] level_bridge
 alo_gate \[lo_raw cmp_en_d\] cmp_lo compare_gate
 ahi_gate \[hi_raw cmp_en_d\] cmp_hi compare_gate

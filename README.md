@@ -92,12 +92,12 @@ The state machine (`rtl/duty_cycle_fsm.sv`) runs on CLK. Reset and MODE = 0 hold
 | START | 1 | 1 | CMP_HI is seen, to DECAY; no CMP_HI within 65,536 cycles, to RETRY |
 | DECAY | 0 | 1 | a cycle comes without CMP_LO, to GROW; ND counts the cycles between the thresholds |
 | GROW | 1 | 1 | CMP_HI is seen, to OFF, or to HOLD if ND or NG is under 64; no CMP_HI within 16,384 cycles, to RETRY |
-| OFF | 0 | 1 in its last 128 cycles | ND cycles have passed, to ON; to START if CMP_LO was not seen in the last 16 cycles |
+| OFF | 0 | 1 in its last 64 cycles | ND cycles have passed, to ON; to START if CMP_LO was not seen in the last 16 cycles |
 | ON | 1 | 0 | NG + NG/16 cycles have passed, to OFF; every 64th time to START |
 | HOLD | 1 | 0 | 262,144 cycles have passed, to START |
 | RETRY | 1 | 0 | 262,144 cycles have passed, to START |
 
-Comparator events are ignored for 66 cycles after CMP_EN rises. The GROW bound is 2.7 times the slowest growth from 40 to 60 mV at the specification's least negative resistance (75 kOhm small-signal, about 60 kOhm between the thresholds).
+Comparator events are ignored for 34 cycles after CMP_EN rises. The GROW bound is 2.7 times the slowest growth from 40 to 60 mV at the specification's least negative resistance (75 kOhm small-signal, about 60 kOhm between the thresholds).
 
 ## Pins
 

@@ -95,6 +95,8 @@ The Icarus sequence testbench has a case for each exit. An amplitude clamped at 
 
 The same conversion between each fit's own thresholds gives NG 1,441 and ND 4,395 at slow_cold and 1,766 and 4,068 at fast_hot, where the duty_cycled runs themselves show about 1,440 and 4,410, and 1,760 and 4,090 (read from their EN edges, which the runs keep on a 10 us grid). In the model the growth hardly moves with temperature, but the decay is 19% faster at fast_hot, because the amplifier with EN low adds about 12 kOhm of loss there against 4 kOhm at slow_cold. A period measured at slow_cold therefore loses 6.4% of its amplitude at fast_hot, which the extra sixteenth of ON does not cover. In the testbench run (`sh tests/logic/run.sh`, commit 30c913f, 2026-12-23, Icarus with the behavioural crystal) the amplitude had crept up to the bench's 90 mV clamp, fell for five periods after the switch, and the end-of-OFF check sent the machine to START at 39.0 mV. It measured ND 4,250 and NG 1,691 and ran on. A scratch copy of the RTL without the end-of-OFF check, which was not kept, let the same case fall to 3.1 mV, below the 10 mV down to which the clock buffer must give edges. The testbench keeps its thresholds at 40 and 60 mV for both fits. The fits' lower threshold rises from 42 to 50 mV towards fast_hot, which would make the end-of-OFF check act earlier.
 
+**Blanking and CHECK_LEAD from the comparators' settling.** The state machine ignored comparator events for 64 cycles (plus two for the synchroniser) after CMP_EN rose, and raised CMP_EN 128 cycles before the end of OFF, numbers chosen before the comparators existed. With the wells on TAIL the thresholds were still 4 to 15 mV low at the end of that blanking (Comparators, below), so no blanking of that length was enough. With the wells on VDDH every threshold is within 1 mV of its steady value 0.4 ms (13 cycles) after the rise at every corner, and within 2 mV from the rise. The blanking is now 32 cycles plus the synchroniser, 2.5 times that settling, and still hides the single pulse that the lower comparator's output stage can give 7 us after the rise. CMP_EN now rises 64 cycles before the end of OFF, which leaves 30 cycles for the blanking to end before the 16-cycle check window starts. The comparators draw about 29 nA from VDDH while enabled, so the shorter lead saves 64 cycles of that in every OFF, about 0.4 nW on average at an OFF of 5,000 cycles. The trip_enable bench measures the shifts at the end of the new blanking (34 cycles, 1.04 ms), and the model's stand-ins use the same blanking.
+
 ## Comparators
 
 **Hysteresis made ngspice stop.** Six forms of hysteresis were tried after the current-starved stage: a feedback capacitor on its output, a switched 2 nA pull-up, capacitors from the first or second inverter back to either input, a slowed copy of the first inverter and a transistor latch. Each made some mismatch samples stop with "timestep too small", from 0.4% to 90% of runs, where a fast edge couples into a nanoamp node. Without hysteresis none of about 350 runs stopped, and OUT still gives one clean pulse per cycle in simulation. The comparators therefore have no hysteresis yet, which leaves noise chatter near threshold to the state machine's catch flags. This is listed in `signoff/pending`.
