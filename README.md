@@ -141,7 +141,7 @@ Comparator events are ignored for 34 cycles after CMP_EN rises. The GROW bound i
 
 The project needs ngspice 45, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
-The main job, the whole circuit on transistors at the typical corner:
+The main job, the whole circuit on transistors at the typical corner (about 5 minutes on one core, building the state machine, the model and the layout first):
 
     make oscillator
 
@@ -149,4 +149,4 @@ The tests, which build the state machine, the Verilog-A model and the layout, ru
 
     make test
 
-`.ci/run` installs what is missing and runs both steps. The runs outside CI are make targets, each recorded with its results in the design notes or below: `make crossings`, `make reenable`, `make working-amplitude`, `make crystal-loss`, `make amplitude-steps`, `make trip-200`, `make threshold-graze`, `make trip-crossings` and `make duty-codes`. `make flow` runs the state machine through the stock flow alone, and `make datasheet-runs` and `make datasheet-plots` remake the datasheet's curves.
+`.ci/run` installs what is missing, runs both steps and prints its CPU time, which must stay well under 120 minutes so that CI also finishes on a machine with two cores. The runs outside CI are make targets, each recorded with its results in the design notes or below: `make crossings`, `make reenable`, `make working-amplitude`, `make crystal-loss`, `make amplitude-steps`, `make trip-200`, `make threshold-graze`, `make trip-crossings` and `make duty-codes`. `make flow` runs the state machine through the stock flow alone, and `make datasheet-runs` and `make datasheet-plots` remake the datasheet's curves.

@@ -62,7 +62,19 @@ The continuous power at slow_cold and fast_hot comes from the same whole-circuit
 
 ## Operation
 
-After RESET_N rises, the macro runs in continuous mode (MODE = 0): EN stays high, the comparators are off and CLK follows the crystal. With MODE = 1 the state machine enables the comparators, waits for the upper one, then counts the cycles of decay between the two thresholds with the amplifier off (ND) and of growth with it on (NG). It then alternates OFF for ND cycles and ON for NG + NG/16 cycles. Every OFF ends with a check that the lower comparator still fires, and every 64th period is measured afresh, so a change of temperature cannot let the amplitude run away downwards. A count under 64, MODE = 0 or a reset keeps the amplifier on.
+After RESET_N rises, the macro runs in continuous mode (MODE = 0): EN stays high, the comparators are off and CLK follows the crystal. With MODE = 1 the state machine enables the comparators, waits for the upper one, then counts the cycles of decay between the two thresholds with the amplifier off (ND) and of growth with it on (NG). It then alternates OFF for ND cycles and ON for NG + NG/16 cycles. Every OFF ends with a check that the lower comparator still fires, and every 64th period is measured afresh, so a change of temperature cannot let the amplitude run away downwards. A count under 64, MODE = 0 or a reset keeps the amplifier on. Every state has an exit:
+
+| State | EN | CMP_EN | Leaves when |
+|---|---|---|---|
+| IDLE | 1 | 0 | at once, to START (held here by reset or MODE = 0) |
+| START | 1 | 1 | CMP_HI is seen, to DECAY; no CMP_HI within 65,536 cycles, to RETRY |
+| DECAY | 0 | 1 | a cycle comes without CMP_LO, to GROW |
+| GROW | 1 | 1 | CMP_HI is seen, to OFF, or to HOLD if ND or NG is under 64; no CMP_HI within 16,384 cycles, to RETRY |
+| OFF | 0 | 1 in its last 64 cycles | ND cycles have passed, to ON; to START if CMP_LO was not seen in the last 16 cycles |
+| ON | 1 | 0 | NG + NG/16 cycles have passed, to OFF; every 64th time to START |
+| HOLD, RETRY | 1 | 0 | 262,144 cycles have passed, to START |
+
+Comparator events are ignored for 34 cycles after CMP_EN rises. The comparators' input wells sit on VDDH, so their thresholds do not depend on how long CMP_EN was low: within 1 mV of their steady values from 0.4 ms after CMP_EN rises, which the blanking covers 2.5 times over.
 
 The VDDA ratio is set by the crystal and the amplifier, not by the state machine: the ON share is about ESR/|Rneg| at the thresholds, plus the sixteenth. A crystal of higher ESR or a lower leg code raises it.
 
