@@ -107,19 +107,24 @@ xs2en S2 CMP_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 xs2u N2 CMP_EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ CMP_EN low holds N2 at VDDH, so OUT is low
 
 * Output chain: N2 moves at nA, so inverter 1 is starved (a few hundred nA) to keep its crossover
-* charge small; inverters 2 and 3 are minimum size and give OUT edges of about 2 ns
+* charge small; inverters 2 to 5 are minimum size. With three minimum stages OUT's edges were 3.6 to
+* 10.7 ns while the amplitude grazed a threshold; with five they are 0.3 ns or less at every corner
 xi1s I1 VSS VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starves inverter 1 at about 0.3 uA (L 10, gate at VSS): its crossover while N2 passes is under 0.1 pC
 xi1p X1 N2 I1 VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter 1, N2 to X1
 xi1n X1 N2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter 1 NMOS
 xi2p X2 X1 VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 2, X1 to X2 (unstarved: a starved one here made 2 runs in 150 stop with 'timestep too small')
 xi2n X2 X1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 2 NMOS
-xo1n OUT X2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum output inverter, X2 to OUT
-xo1p OUT X2 VDDH VDDH sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum output inverter PMOS
+xi3p X3 X2 VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 3: X2 still follows X1's slow ramp, so two more gains of about ten bring OUT's edges under 2.5 ns
+xi3n X3 X2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 3 NMOS
+xi4p X4 X3 VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 4, X3 to X4
+xi4n X4 X3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 4 NMOS
+xo1n OUT X4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum output inverter, X4 to OUT
+xo1p OUT X4 VDDH VDDH sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum output inverter PMOS
 * No hysteresis loop. Every form tried (a feedback cap on N2, a switched 2 nA pull-up on N2, a 2.3 fF cap
 * from X1 to XG or from X2 to RG, a slowed copy of X1 through nA-starved inverters) made ngspice stop with
 * 'timestep too small' in 0.4% to 90% of the runs. Without one, no run in 196 stopped. Each half cycle
 * moves N1 and N2 one way only, and the output chain turns each crossing into one full-swing pulse, with
-* edges of 1.5 to 3.6 ns at slow_cold while the amplitude grazes the threshold; the state machine's catch
+* edges of 0.3 ns or less at every corner while the amplitude grazes the threshold; the state machine's catch
 * flags count a cycle once (F8).
 
 * estimated well and wire loads
