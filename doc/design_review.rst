@@ -31,17 +31,17 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - After a measurement at 0 C, warming to 70 C lengthens the growth by 37%, so the amplitude falls every period until CLK stops.
      - major
      - CMP_LO is enabled at the end of every OFF and a missing event sends the machine to START. Re-measurement every 64 periods. The buffer works from 10 mV.
-     - Directed case with CMP_LO silent at the end of OFF in the Icarus bench and in the checker's own Icarus bench. The model run from 0 C to 70 C is not built (pending), because the model holds one corner's parameters for a whole run.
+     - Directed case with CMP_LO silent at the end of OFF in the Icarus bench and in the checker's own Icarus bench, and the drift case of the Icarus sequence bench: its behavioural crystal measured with the growth and decay rates of the model's slow_cold fit, then switched to those of its fast_hot fit, keeps the amplitude above the lower threshold or re-measures. A model run from 0 C to 70 C was not run, because the model holds one corner's parameters for a whole run.
    * - F5
      - On re-enable, charge sharing between the drifted source node and XO stepped XI by about 41 mV.
      - major
      - Leg switches driven to the rails, NMOS switches in the drains, and a keeper leg that holds the DC point while EN is low.
-     - ``make reenable`` (whole circuit, 5 ms off near 50 mV, three corners): XI steps of -2.4 to -2.8 mV when EN falls and +0.2 to +1.6 mV when it rises (Design notes, Whole circuit). The CLK edge count is one short of the crystal's cycles at every corner, which the counting window's end can explain; a per-period check was not run.
+     - ``make reenable`` (whole circuit, 5 ms off near 50 mV, three corners): XI steps of -2.4 to -2.8 mV when EN falls and +0.2 to +1.6 mV when it rises (Design notes, Whole circuit). The per-period check finds 0 lost and 0 extra CLK edges in 294 cycles at every corner (W5).
    * - F6
      - Ratios 3 and 6 gave a trip difference of 23 to 30 mV, and 3 sigma of 12 mV took it to 38.6 mV.
      - major
      - Ratios near 3.3 and 6 and larger input and load devices, for sigma of the difference under 2.5 mV.
-     - trip bench, 30 mismatch samples at every corner. ``make trip-200`` (200 samples at typical) ran 66 samples before it was stopped: mean 20.0 mV, sigma 2.5 mV, 14.0 to 26.0 mV, none outside 5 to 35 mV. The other 134 are not run (pending).
+     - trip bench, 30 mismatch samples at every corner. ``make trip-200`` (200 samples at typical, commit c6533fc): mean 20.8 mV, sigma 2.2 mV, 15 to 27 mV, none outside 5 to 35 mV; one sample stopped at reltol 3e-4 and was run again at 1e-4 (Design notes, Comparators).
    * - F7
      - XI's mean rises with amplitude while a fixed replica stays put, so the comparators fired near 30 and 46 mV above the true mean.
      - major
@@ -50,8 +50,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - F8
      - Slow comparator edges near threshold give runt pulses and doubled edges, and a toggle flop miscounts.
      - major
-     - Hysteresis and a minimum inverter after the current-starved stage, set-and-clear catch flags.
-     - ``make threshold-graze``: at slow_cold exactly one pulse per cycle above each threshold, but the slowest edge is 3.6 ns against 2.5 ns; the typical run stopped with "timestep too small" and fast_hot was not run (pending). The comparators have no hysteresis yet, and the state machine's catch flags count a cycle once in the Icarus bench.
+     - Hysteresis and a minimum inverter after the current-starved stage, set-and-clear catch flags. Built: four minimum inverters after the starved one and the catch flags; the hysteresis is not built (pending, comparator_hysteresis).
+     - ``make threshold-graze`` at every corner (commit 2e7a8cf): exactly one pulse per cycle above each threshold and slowest edges of 0.17 to 0.29 ns. With two minimum inverters the edges were 3.6 to 10.7 ns. The state machine's catch flags count a cycle once in the Icarus bench.
    * - F9
      - Large-signal gm between 40 and 60 mV is 0.74 to 0.86 of the small-signal one, so the VDDA ratio reached 37 to 40%. Long switches at VGS = 0 leak nanoamps at fast_hot.
      - major

@@ -141,9 +141,9 @@ The kick seen on XG - RG after the rise, referred to XI through the coupling rat
 
 Both thresholds sit 1.6 to 3.8 mV below their trip-bench values, within the 5 mV allowed, and LO fires before HI at every corner. The trip bench steps its amplitude by 1 mV a cycle, so its figures carry up to 1 mV of that step. The first slow_cold run stopped with "timestep too small" on NBIAS at 57 ms with steps of up to 0.5 us, and a run with Gear damped the crystal from 32 to 19 mV in 10 ms and never reached the lower threshold, so the bench runs trapezoidal with steps of at most 0.4 us. The fast_hot figures come from the earlier deck with 0.5 us steps. At every corner except fast_hot the lower comparator gave one edge 11 to 12 us after SETTLE fell, because XI's mean jumps as the amplifier leaves SETTLE with the crystal already swinging. The whole circuit starts from 1 mV, where no such edge was looked for.
 
-**Edges while the amplitude grazes a threshold.** `make threshold-graze` steps the sine of the trip bench by 0.2 mV a cycle across each threshold (190 cycles) and counts every OUT edge into the kit cell. The first runs (2026-12-23, schematic, default charge tolerance) read slowest 10-90% edges of 35 to 64 ns, but the waveform showed ngspice stepping 40 ns across an edge of OUT, so the bench now sets `chgtol=1e-17`. With it, slow_cold gave 172 lower and 87 upper pulses, exactly one per cycle above threshold (no runt, equal counts at 10% and 90% of VDDH, shortest spacing 0.99 period), and edges of 1.5 to 3.6 ns. The slowest edge, 3.6 ns, misses the 2.5 ns asked for. The typical run stopped with "timestep too small" on the bias mirror at 1.55 ms under that tolerance, and fast_hot was not run. Both stay open.
+**Edges while the amplitude grazes a threshold.** `make threshold-graze` steps the sine of the trip bench by 0.2 mV a cycle across each threshold (190 cycles) and counts every OUT edge into the kit cell. The first runs (2026-12-23, schematic, default charge tolerance) read slowest 10-90% edges of 35 to 64 ns, but the waveform showed ngspice stepping 40 ns across an edge of OUT, so the bench sets `chgtol=1e-17`. With it, slow_cold gave 172 lower and 87 upper pulses, exactly one per cycle above threshold, and edges of 1.5 to 3.6 ns; the typical run stopped with "timestep too small" on the bias mirror at 1.55 ms. With `abstol=1e-13` added and the wells on VDDH (commit c6533fc), typical and fast_hot ran through: one pulse per cycle above threshold (lower 156 and 147, upper 52 and 26, equal counts at 10% and 90% of VDDH, shortest spacing 0.99 period), but the slowest edges were 3.8 ns at typical and 10.7 ns at fast_hot, against the 2.5 ns asked for. Cause: the starved first inverter moves X1 over hundreds of nanoseconds, and two minimum stages after it sharpened that only by their gains. Fix: two more minimum inverters before OUT in both comparators. At commit 2e7a8cf (`signoff sim runs/outside.toml threshold_graze --schematic --corner fast_hot,slow_cold,typical`, schematic) every corner gives one pulse per cycle above threshold (lower 156, 174 and 147 at typical, slow_cold and fast_hot, upper 52, 82 and 26, shortest spacing 0.98 to 0.99 period) and slowest edges of 0.17/0.17 ns at typical, 0.29/0.22 ns at slow_cold and 0.20/0.19 ns at fast_hot (lower/upper). The trip bench gives the same trip points with the longer chain (45.25 and 66.25 mV at typical). The comparators still have no hysteresis (pending, comparator_hysteresis).
 
-**Trip difference over 200 mismatch samples.** `make trip-200` (2026-12-23, typical, schematic, after the amplifier's latest revision) did not finish in the time available. It was stopped after 66 complete samples (seeds 1 to 66), which gave a difference of 20.0 mV mean, 2.5 mV sigma, 14.0 mV minimum and 26.0 mV maximum, with no sample outside 5 to 35 mV and none that stopped. The trip bench resolves 1 mV, its amplitude step per cycle. The remaining 134 samples are still to be run.
+**Trip difference over 200 mismatch samples.** An earlier run of `make trip-200` was stopped after 66 samples (mean 20.0 mV, sigma 2.5 mV). After the wells fix (commit c6533fc, `signoff sim signoff/buntick.toml trip --schematic --corner typical --samples 200 -j 5`, schematic, about 10 minutes on 5 cores) 199 of 200 samples ran at the bench's reltol 3e-4; sample 39 stopped with "timestep too small" on NBIAS at 0.69 ms, and the same deck at reltol 1e-4 gave it 47.25 and 66.25 mV, a difference of 19 mV. Over all 200: lower 40.25 to 48.25 mV (mean 45.1, sigma 1.6), upper 62.25 to 70.25 mV (mean 65.9, sigma 1.6), difference 15 to 27 mV (mean 20.8 mV, sigma 2.2 mV), none outside 5 to 35 mV. The bench resolves 1 mV, its amplitude step per cycle. The 30 samples per corner that CI runs (seeds 1 to 30) all ran at 3e-4 in the runs of this change; one stop in 200 at that setting means a new sample set may need the tighter tolerance.
 
 **Supply crossings.** `make trip-crossings` ran the trip bench once at each crossing (2026-12-23, schematic, before the amplifier's latest revision): slow_cold at 0.60 V and 1.32 V gave 42.25 and 59.25 mV (difference 17 mV), slow_cold at 0.50 V and 1.32 V the same, and fast_hot at 0.50 V and 1.08 V gave 50.25 and 73.25 mV (23 mV), each equal to its corner at the nominal supplies. Both comparators worked at every crossing. With the amplifier's latest revision the nominal trip bench reads 46.25 and 67.25 mV at typical, 42.25 and 59.25 mV at slow_cold and 50.25 and 73.25 mV at fast_hot.
 
