@@ -43,8 +43,10 @@ cw_clk clk 0 10f
 * small" at clock buffer edges, where the buffer and NBIAS move by picoamperes. abstol
 * 0.1 pA and chgtol 1e-15 ran through every such case found. reltol 1e-3 instead of the
 * project's 1e-4 takes a third fewer steps, and the figures moved by less than their
-* spread over the run.
-.option method=gear abstol=1e-13 chgtol=1e-15 reltol=1e-3
+* spread over the run. With two more inverters in each comparator's output chain the
+* typical run stopped at 2.66 ms with "timestep too small" and no node named; chgtol
+* 1e-16 ran through in the same time, and reltol 3e-4 and 5e-4 gave the same figures.
+.option method=gear abstol=1e-13 chgtol=1e-16 reltol=1e-3
 .param tmax=0.1u
 .tran 0.1u 4m 0 {tmax}
 .control
