@@ -46,7 +46,7 @@ Failures met while building buntick, each with its cause and the fix that went i
 | clock_duty | NBIAS from a copy of amp_core's reference diode instead of a whole idle amp_core, mean step at 0.1 ms instead of 0.4 ms | 122 s, 31 s |
 | trip | reltol 3e-4 | 25 s, 15 s |
 
-reltol 1e-3 did not serve the clock_duty bench. With abstol, chgtol and vntol varied in turn, some corner always stopped with "timestep too small" on NBIAS or on a sink node of the idle amp_core, so that bench keeps 1e-4. trtol 25 cut the points at the edges by a third but not the time, because each point took more Newton iterations. The copy of the reference diode moved the clock_duty figures by -0.14% at typical, -0.09% at slow_cold and -0.43% at fast_hot, where amp_core's own leakage into NBIAS is missing, and widened the 3 sigma spread of 30 mismatch samples from 46.2 to 53.7% to 45.9 to 54.7% (sigma 1.47%, within the sampling error of 30 samples). The same copy in the model's buffer fit halved the smallest amplitude for a full-swing edge (1.6 to 0.8 mV at typical) and with it the start-up time, so the fit keeps the whole amp_core. The trip bench gave the same trip points at reltol 1e-3 as at 1e-4 in eight mismatch samples at typical, two of them 1 mV apart, the ramp's step, but 2 of 90 mismatch samples then stopped with "timestep too small" (on the lower comparator's GX and on NBIAS). At 3e-4 none of 90 stopped, and the trip bench and the trip_enable bench run at that setting. The trip_enable bench and the model's fits of the comparators add about 15 CPU-minutes to CI.
+reltol 1e-3 did not serve the clock_duty bench. With abstol, chgtol and vntol varied in turn, some corner always stopped with "timestep too small" on NBIAS or on a sink node of the idle amp_core, so that bench keeps 1e-4. trtol 25 cut the points at the edges by a third but not the time, because each point took more Newton iterations. The copy of the reference diode moved the clock_duty figures by -0.14% at typical, -0.09% at slow_cold and -0.43% at fast_hot, where amp_core's own leakage into NBIAS is missing, and widened the 3 sigma spread of 30 mismatch samples from 46.2 to 53.7% to 45.9 to 54.7% (sigma 1.47%, within the sampling error of 30 samples). The same copy in the model's buffer fit halved the smallest amplitude for a full-swing edge (1.6 to 0.8 mV at typical) and with it the start-up time, so the fit keeps the whole amp_core. The trip bench gave the same trip points at reltol 1e-3 as at 1e-4 in eight mismatch samples at typical, two of them 1 mV apart, the ramp's step, but 2 of 90 mismatch samples then stopped with "timestep too small" (on the lower comparator's GX and on NBIAS). At 3e-4 none of 90 stopped, and the trip bench and the trip_enable bench run at that setting. The trip_enable bench and the model's fits of the comparators add about 15 CPU-minutes to CI. The oscillator bench at reltol 1e-3 and chgtol 1e-15 then stopped at typical with "timestep too small" at 2.66 ms and no node named, on the first clean-clone run after the comparators' output chain grew by two inverters (CMP_EN is low there, so the chain sits still). The same deck ran through with chgtol 1e-16 (387 s), reltol 3e-4 (390 s) or reltol 5e-4 (345 s), three runs at once, with the same figures to 0.3% in power and 0.002% in frequency; the bench now runs chgtol 1e-16 at reltol 1e-3.
 
 **A start from 200 nA stopped at 0.38 ms.** The first circuit, started at 200 nA of motional current, stopped at typical with "timestep too small" and no node named. A dump of every node over the last 20 us showed the stop on a clock buffer edge, with clk_low halfway through its swing and the level shifter's input inverter switching. The same edge ran through with abstol 0.1 pA, with chgtol 1e-16, or with 20 fF on clk_low, but not with itl4 raised to 100. Later runs of the revised circuit stopped the same way on NBIAS ("trouble with node ibias"), at a level-shifter edge or within 2 ms of an EN edge, and a 1 pF NBIAS decoupling capacitor made the slow_cold case stop earlier. No device or node was found that causes it. The oscillator deck runs with abstol 0.1 pA and chgtol 1e-15 (10% more run time), which ran through every whole-circuit start tried, and the reenable deck, whose EN edges stopped every corner at chgtol 1e-15, runs chgtol 1e-16 at twice the run time.
 
@@ -141,7 +141,7 @@ The kick seen on XG - RG after the rise, referred to XI through the coupling rat
 
 Both thresholds sit 1.6 to 3.8 mV below their trip-bench values, within the 5 mV allowed, and LO fires before HI at every corner. The trip bench steps its amplitude by 1 mV a cycle, so its figures carry up to 1 mV of that step. The first slow_cold run stopped with "timestep too small" on NBIAS at 57 ms with steps of up to 0.5 us, and a run with Gear damped the crystal from 32 to 19 mV in 10 ms and never reached the lower threshold, so the bench runs trapezoidal with steps of at most 0.4 us. The fast_hot figures come from the earlier deck with 0.5 us steps. At every corner except fast_hot the lower comparator gave one edge 11 to 12 us after SETTLE fell, because XI's mean jumps as the amplifier leaves SETTLE with the crystal already swinging. The whole circuit starts from 1 mV, where no such edge was looked for.
 
-**Edges while the amplitude grazes a threshold.** `make threshold-graze` steps the sine of the trip bench by 0.2 mV a cycle across each threshold (190 cycles) and counts every OUT edge into the kit cell. The first runs (2026-12-23, schematic, default charge tolerance) read slowest 10-90% edges of 35 to 64 ns, but the waveform showed ngspice stepping 40 ns across an edge of OUT, so the bench sets `chgtol=1e-17`. With it, slow_cold gave 172 lower and 87 upper pulses, exactly one per cycle above threshold, and edges of 1.5 to 3.6 ns; the typical run stopped with "timestep too small" on the bias mirror at 1.55 ms. With `abstol=1e-13` added and the wells on VDDH (commit c6533fc), typical and fast_hot ran through: one pulse per cycle above threshold (lower 156 and 147, upper 52 and 26, equal counts at 10% and 90% of VDDH, shortest spacing 0.99 period), but the slowest edges were 3.8 ns at typical and 10.7 ns at fast_hot, against the 2.5 ns asked for. Cause: the starved first inverter moves X1 over hundreds of nanoseconds, and two minimum stages after it sharpened that only by their gains. Fix: two more minimum inverters before OUT in both comparators. At commit 2e7a8cf (`signoff sim runs/outside.toml threshold_graze --schematic --corner fast_hot,slow_cold,typical`, schematic) every corner gives one pulse per cycle above threshold (lower 156, 174 and 147 at typical, slow_cold and fast_hot, upper 52, 82 and 26, shortest spacing 0.98 to 0.99 period) and slowest edges of 0.17/0.17 ns at typical, 0.29/0.22 ns at slow_cold and 0.20/0.19 ns at fast_hot (lower/upper). The trip bench gives the same trip points with the longer chain (45.25 and 66.25 mV at typical). The comparators still have no hysteresis (pending, comparator_hysteresis).
+**Edges while the amplitude grazes a threshold.** `make threshold-graze` steps the sine of the trip bench by 0.2 mV a cycle across each threshold (190 cycles) and counts every OUT edge into the kit cell. The first runs (2026-12-23, schematic, default charge tolerance) read slowest 10-90% edges of 35 to 64 ns, but the waveform showed ngspice stepping 40 ns across an edge of OUT, so the bench sets `chgtol=1e-17`. With it, slow_cold gave 172 lower and 87 upper pulses, exactly one per cycle above threshold, and edges of 1.5 to 3.6 ns; the typical run stopped with "timestep too small" on the bias mirror at 1.55 ms. With `abstol=1e-13` added and the wells on VDDH (commit c6533fc), typical and fast_hot ran through: one pulse per cycle above threshold (lower 156 and 147, upper 52 and 26, equal counts at 10% and 90% of VDDH, shortest spacing 0.99 period), but the slowest edges were 3.8 ns at typical and 10.7 ns at fast_hot, against the 2.5 ns asked for. Cause: the starved first inverter moves X1 over hundreds of nanoseconds, and two minimum stages after it sharpened that only by their gains. First fix: two more minimum thin-oxide inverters before OUT in both comparators (commit 2e7a8cf). Every corner then gave one pulse per cycle above threshold and slowest edges of 0.17 to 0.29 ns, but a hand-run DC operating point of comparator_lo alone with CMP_EN low at fast_hot (ff, 1.32 V, 70 C) showed it drawing 1.35 nA more from VDDH (9.26 against 7.92 nA), and the whole-circuit oscillator bench read 53.5 nW at fast_hot against 50.0 nW before. A minimum thin-oxide PMOS leaks about 1 nA off at fast_hot, a thick-oxide one of 0.3/0.45 um about 6 pA; a thin-oxide L of 0.5 um leaked more than the minimum length (12.1 nA), since the kit's models give the minimum length the higher threshold. Second fix: inverters 2 to 5 in thick oxide (0.3/0.45 um, the output PMOS 0.6/0.45 um), with which comparator_lo draws 5.84 nA at fast_hot in the same hand run, 2.1 nA less than the three thin-oxide stages did, and 3.18 against 3.22 nA at typical. At commit 5b40745 (`signoff sim runs/outside.toml threshold_graze --schematic --corner slow_cold,fast_hot,typical`, schematic) every corner gives one pulse per cycle above threshold (lower 156, 174 and 147 at typical, slow_cold and fast_hot, upper 52, 82 and 26, shortest spacing 0.98 to 0.99 period) and slowest edges of 0.65/0.65 ns at typical, 1.38/1.17 ns at slow_cold and 0.50/0.49 ns at fast_hot (lower/upper), against 2.5 ns. Thick oxide in inverters 3 and 4 alone gave 0.30 to 0.40 ns. The comparators still have no hysteresis (pending, comparator_hysteresis).
 
 **Trip difference over 200 mismatch samples.** An earlier run of `make trip-200` was stopped after 66 samples (mean 20.0 mV, sigma 2.5 mV). After the wells fix (commit c6533fc, `signoff sim signoff/buntick.toml trip --schematic --corner typical --samples 200 -j 5`, schematic, about 10 minutes on 5 cores) 199 of 200 samples ran at the bench's reltol 3e-4; sample 39 stopped with "timestep too small" on NBIAS at 0.69 ms, and the same deck at reltol 1e-4 gave it 47.25 and 66.25 mV, a difference of 19 mV. Over all 200: lower 40.25 to 48.25 mV (mean 45.1, sigma 1.6), upper 62.25 to 70.25 mV (mean 65.9, sigma 1.6), difference 15 to 27 mV (mean 20.8 mV, sigma 2.2 mV), none outside 5 to 35 mV. The bench resolves 1 mV, its amplitude step per cycle. The 30 samples per corner that CI runs (seeds 1 to 30) all ran at 3e-4 in the runs of this change; one stop in 200 at that setting means a new sample set may need the tighter tolerance.
 
