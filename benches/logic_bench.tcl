@@ -5,13 +5,15 @@ package require measure
 source [file join [pwd] model fit.tcl]
 
 # The logic bench runs at no corner, so the model takes the values that the duty_cycled
-# bench fitted at typical (2026-12-23, amp_core extracted), typed in, instead of a fit.
+# bench fitted at typical (clean-clone CI run of commit dd68f09, 2026-12-23, amp_core
+# extracted), typed in, instead of a fit.
 set model [dict create \
     gm 6.264e-07 gout 1.236e-08 gin 1.404e-08 rfb 2.942e+08 \
     cin 3.419e-13 cout 1.435e-13 cfb 2.471e-14 vq 0.3323 keep 0.02235 \
-    isat 3.690e-08 ion 1.049e-08 ioff 2.828e-10 load_c 3.295e-13 \
-    lo_mv 46.25 hi_mv 67.25 lo_tau_ms 3.04 hi_tau_ms 3.06 \
-    amin_mv 1.6 clk_delay 3.611e-06 clk_inverted 1]
+    isat 3.690e-08 ion 1.049e-08 ioff 2.828e-10 load_c 5.706e-13 \
+    lo_mv 45.25 hi_mv 66.25 lo_shift_mv -0.5 hi_shift_mv -0.75 \
+    lo_tau_ms 3.12 hi_tau_ms 3.23 \
+    amin_mv 1.6 clk_delay 3.669e-06 clk_inverted 1]
 
 # Lm divided and Cm multiplied by 20 keep the frequency and the ESR and cut ND and NG
 # to about 250 and 90 cycles, so 64 periods take under 1 s instead of 17 s. The power and
