@@ -8,9 +8,11 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/duty_cycle_fsm.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Floorplan
+# Floorplan. At a placement density of 0.65 the detailed router began with 387
+# violations and took 390 CPU-seconds to clear them; at 0.5 it takes 150, with the same
+# slack and area.
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.5
 
 # Both corners are repaired, with hold margin for the derate
 export CORNERS = slow fast

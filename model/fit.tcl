@@ -18,7 +18,10 @@ proc fit::fail {message} {
 }
 
 # Runs one deck in the bench's folder, on the corner's models and the netlist that
-# signoff simulates (the extracted amp_core), and returns its log.
+# signoff simulates (the extracted amp_core), and returns its log. The model benches fit
+# the same decks at the same corner (startup and duty_cycled both fit the large-signal
+# gm and the buffer), so a deck whose text, header and netlist are those of a deck
+# already run in this sign-off run takes that run's log instead of running again.
 proc fit::spice {name body} {
     variable dir
     set deck [file join $dir $name.sp]
@@ -33,12 +36,18 @@ proc fit::spice {name body} {
     close $channel
 
     set log [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $name.sp -o $name.log >& $name.out} message]
-    cd $here
-    if {![file exists $log]} {
-        fail "$name: ngspice did not run: $message"
+    set entry [shared_entry $name $body]
+    if {$entry eq "" || ![shared_log $entry $log $name]} {
+        set here [pwd]
+        cd $dir
+        set status [catch {exec ngspice -b $name.sp -o $name.log >& $name.out} message]
+        cd $here
+        if {![file exists $log]} {
+            if {$entry ne ""} {file delete $entry.lock}
+            fail "$name: ngspice did not run: $message"
+        }
+    } else {
+        set status 0
     }
     set channel [open $log]
     set text [read $channel]
@@ -48,13 +57,90 @@ proc fit::spice {name body} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error: measure|failed!} $line]} continue
         if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such command|unable to open|undefined parameter} $line]} {
+            if {$entry ne ""} {file delete $entry.lock}
             fail "$name: $line (see [file join $dir $name.log])"
         }
     }
     if {$status} {
+        if {$entry ne ""} {file delete $entry.lock}
         fail "$name: ngspice stopped: $message (see $log)"
     }
+    if {$entry ne "" && ![file exists $entry.log]} {
+        # a finished deck's log, for the benches after this one; then the claim goes
+        set channel [open $entry.from w]
+        puts $channel $dir
+        close $channel
+        file copy -force $log $entry.tmp
+        file rename -force $entry.tmp $entry.log
+        file delete $entry.lock
+    }
     return $text
+}
+
+# The run's shared folder for one deck, named by a hash of the deck's body, the header
+# and the netlist without its comment lines (which name the bench), or "" for a deck
+# that writes files besides its log. The folder lies in the sign-off run's output
+# (three levels above the bench's folder: NAME/spec/BENCH/CORNER), which every run
+# empties first, so nothing is taken from an earlier run.
+proc fit::shared_entry {name body} {
+    variable dir
+    if {[regexp {(?n)^\s*write\s} $body]} {
+        return ""
+    }
+    set text $body
+    set paths [list $::env(SIGNOFF_HEADER)]
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        lappend paths $::env(SIGNOFF_NETLIST)
+    }
+    foreach path $paths {
+        if {![file exists $path]} continue
+        set channel [open $path]
+        foreach line [split [read $channel] \n] {
+            if {![string match {\**} $line]} {
+                append text $line \n
+            }
+        }
+        close $channel
+    }
+    set folder [file join [file dirname [file dirname [file dirname $dir]]] fits]
+    file mkdir $folder
+    set key [file join $folder $name.[pid].key]
+    set channel [open $key {WRONLY CREAT TRUNC}]
+    puts -nonewline $channel $text
+    close $channel
+    set hash [lindex [exec sha256sum $key] 0]
+    file delete $key
+    return [file join $folder $name-$hash]
+}
+
+# Copies a finished log of the same deck into the bench's folder and returns 1, or claims
+# the deck and returns 0, so that the caller runs it. While another bench holds the claim,
+# this one waits for its log; a claim whose process has ended is taken over.
+proc fit::shared_log {entry log name} {
+    while 1 {
+        if {[file exists $entry.log]} {
+            file copy -force $entry.log $log
+            set channel [open [file join [file dirname $log] $name.from] w]
+            set source [open $entry.from]
+            puts $channel "log of the same deck run in [string trim [read $source]]"
+            close $source
+            close $channel
+            return 1
+        }
+        if {![catch {open $entry.lock {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            return 0
+        }
+        if {[catch {open $entry.lock} channel]} continue
+        set holder [string trim [read $channel]]
+        close $channel
+        if {$holder ne "" && ![file exists /proc/$holder]} {
+            file delete $entry.lock
+            continue
+        }
+        after 2000
+    }
 }
 
 # Figures printed as "name = value"; each name in wanted must be there.
