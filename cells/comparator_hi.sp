@@ -111,26 +111,27 @@ xs2en S2 CMP_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 xs2u N2 CMP_EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ CMP_EN low holds N2 at VDDH, so OUT is low
 
 * Output chain: N2 moves at nA, so inverter 1 is starved (a few hundred nA) to keep its crossover
-* charge small; inverters 2 to 5 are small thick-oxide ones. Three thin-oxide stages gave OUT edges of
-* 3.6 to 10.7 ns while the amplitude grazed a threshold; five thin-oxide stages gave 0.3 ns but leaked
-* 1.3 nA more per comparator at fast_hot with CMP_EN low. Four thick-oxide stages after inverter 1 give
-* 1.4 ns or less at every corner and leak 2.1 nA less than the three thin-oxide ones did at fast_hot
+* charge small; inverters 2 to 4 are minimum size and the output inverter is thick oxide. With three
+* thin-oxide stages after inverter 1, OUT's edges were 3.6 to 10.7 ns while the amplitude grazed a
+* threshold; with four they are 1.2 ns or less at every corner. OUT rests low, so the output PMOS is
+* off nearly always: in thin oxide it leaked about 2 nA at fast_hot, in thick oxide a few pA. Thick
+* oxide in inverters 2 to 4 as well made 1 to 2 in 90 trip samples stop with 'timestep too small'
 xi1s I1 VSS VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starves inverter 1 at about 0.3 uA (L 10, gate at VSS): its crossover while N2 passes is under 0.1 pC
 xi1p X1 N2 I1 VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter 1, N2 to X1
 xi1n X1 N2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter 1 NMOS
-xi2p X2 X1 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter 2, X1 to X2, thick oxide: a PMOS of this size leaks about 6 pA off at fast_hot, a minimum thin-oxide one about 1 nA (unstarved: a starved one here made 2 runs in 150 stop with 'timestep too small')
-xi2n X2 X1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter 2 NMOS, thick oxide
-xi3p X3 X2 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter 3: X2 still follows X1's slow ramp, so two more stages bring OUT's edges under 2.5 ns
-xi3n X3 X2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter 3 NMOS
-xi4p X4 X3 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter 4, X3 to X4
-xi4n X4 X3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter 4 NMOS
-xo1n OUT X4 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ output inverter, X4 to OUT, thick oxide: OUT rests low, so its PMOS is the chain's main leak
+xi2p X2 X1 VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 2, X1 to X2 (unstarved: a starved one here made 2 runs in 150 stop with 'timestep too small')
+xi2n X2 X1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 2 NMOS
+xi3p X3 X2 VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 3: X2 still follows X1's slow ramp, so two more stages bring OUT's edges under 2.5 ns
+xi3n X3 X2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 3 NMOS
+xi4p X4 X3 VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 4, X3 to X4
+xi4n X4 X3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter 4 NMOS
+xo1n OUT X4 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ output inverter, X4 to OUT, thick oxide (0.3/0.45 um): OUT rests low, so its PMOS is the chain's main off leakage
 xo1p OUT X4 VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ output inverter PMOS, twice the NMOS width for even edges into the kit cell
 * No hysteresis loop. Every form tried (a feedback cap on N2, a switched 2 nA pull-up on N2, a 2.3 fF cap
 * from X1 to XG or from X2 to RG, a slowed copy of X1 through nA-starved inverters) made ngspice stop with
 * 'timestep too small' in 0.4% to 90% of the runs. Without one, no run in 196 stopped. Each half cycle
 * moves N1 and N2 one way only, and the output chain turns each crossing into one full-swing pulse, with
-* edges of 1.4 ns or less at every corner while the amplitude grazes the threshold; the state machine's catch
+* edges of 1.2 ns or less at every corner while the amplitude grazes the threshold; the state machine's catch
 * flags count a cycle once (F8).
 
 * estimated well and wire loads
