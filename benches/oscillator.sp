@@ -48,7 +48,11 @@ cw_clk clk 0 10f
 * 1e-16 ran through in the same time, and reltol 3e-4 and 5e-4 gave the same figures.
 .option method=gear abstol=1e-13 chgtol=1e-16 reltol=1e-3
 .param tmax=0.1u
-.tran 0.1u 4m 0 {tmax}
+* Every figure is taken over whole CLK periods from 1 ms on, 90 of them (50 for the duty).
+* The run ends three periods after the last one.
+.param periods=90
+.csparam periods={periods}
+.tran 0.1u {1m + (periods + 3) / 32768} 0 {tmax}
 .control
 set num_threads=1
 save v(clk) v(ref90) v(vdda) v(vddh) v(xi) v(xo) v(ibias) i(vdda) i(vddl) i(vddh) i(v.xq.vkick)
@@ -57,11 +61,12 @@ run
 * XI's mean and the supplies' currents settle within 1 ms of the reset's release, the
 * clock buffer's bias within another 0.5 ms. Every figure is taken over whole CLK
 * periods from 1 ms on.
+let n_last = periods + 1
 meas tran t_first when v(clk)=v(ref90) td=1m rise=1
-meas tran t_last when v(clk)=v(ref90) td=1m rise=91
-let clk_freq_hz = 90 / (t_last - t_first)
+meas tran t_last when v(clk)=v(ref90) td=1m rise=$&n_last
+let clk_freq_hz = periods / (t_last - t_first)
 
-* analog power over the same 90 periods, logic supply excluded
+* analog power over the same periods, logic supply excluded
 meas tran ia avg i(vdda) from=$&t_first to=$&t_last
 meas tran il avg i(vddl) from=$&t_first to=$&t_last
 meas tran ih avg i(vddh) from=$&t_first to=$&t_last
@@ -76,8 +81,9 @@ let power_nw = vdda_nw + vddl_nw + vddh_nw
 * ignores a single-step spike of the current, which a max and min would read.
 meas tran t_early when v(clk)=v(ref90) td=1m rise=1
 meas tran t_early_end when v(clk)=v(ref90) td=1m rise=11
-meas tran t_late when v(clk)=v(ref90) td=1m rise=81
-meas tran t_late_end when v(clk)=v(ref90) td=1m rise=91
+let n_late = periods - 9
+meas tran t_late when v(clk)=v(ref90) td=1m rise=$&n_late
+meas tran t_late_end when v(clk)=v(ref90) td=1m rise=$&n_last
 meas tran im_early rms i(v.xq.vkick) from=$&t_early to=$&t_early_end
 meas tran im_late rms i(v.xq.vkick) from=$&t_late to=$&t_late_end
 let im_early_na = im_early * sqrt(2) * 1e9
@@ -104,13 +110,18 @@ let nbias_mv = nbias_mean * 1000
 print clk_freq_hz power_nw vdda_nw vddl_nw vddh_nw im_early_na im_late_na growth_pct
 print xi_mean_mv xi_peak_mv xi_shift_mv xo_mean_mv xo_swing_mv drive_nw nbias_mv
 
-* CLK duty over the last 50 whole periods
+* CLK duty over the last 50 whole periods (all of them in a shorter run)
+let n_duty = 50
+if periods < 50
+  let n_duty = periods
+end
+let n_start = periods + 1 - n_duty
 let clk_half = 0.5 * vh
-meas tran clk_start when v(clk)=v(ref90) td=1m rise=41
+meas tran clk_start when v(clk)=v(ref90) td=1m rise=$&n_start
 let clk_high = 0
 let clk_ok = 1
 let k = 0
-while k <= 50
+while k <= n_duty
   let t_rise = -1
   meas tran t_rise when v(clk)=$&clk_half rise=1 from=$&clk_start
   if t_rise < 0
@@ -120,7 +131,7 @@ while k <= 50
   if k = 0
     let clk_first = t_rise
   end
-  if k = 50
+  if k = n_duty
     let clk_last = t_rise
     break
   end
@@ -138,7 +149,7 @@ if clk_ok = 1
   let clk_duty_pct = 100 * clk_high / (clk_last - clk_first)
   print clk_duty_pct
 else
-  echo "oscillator: CLK did not run for 50 periods after 2.2 ms"
+  echo "oscillator: CLK did not run for the duty's periods"
 end
 .endc
 .end
