@@ -50,8 +50,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - F8
      - Slow comparator edges near threshold give runt pulses and doubled edges, and a toggle flop miscounts.
      - major
-     - Hysteresis and a minimum inverter after the current-starved stage, set-and-clear catch flags. Built: four small thick-oxide inverters after the starved one and the catch flags; the hysteresis is not built (pending, comparator_hysteresis).
-     - ``make threshold-graze`` at every corner (commit 5b40745): exactly one pulse per cycle above each threshold and slowest edges of 0.49 to 1.38 ns. With two thin-oxide inverters after the starved one the edges were 3.6 to 10.7 ns (Design notes, Comparators). The state machine's catch flags count a cycle once in the Icarus bench.
+     - Hysteresis and a minimum inverter after the current-starved stage, set-and-clear catch flags. Built: three minimum inverters and a thick-oxide output inverter after the starved one, and the catch flags; the hysteresis is not built (pending, comparator_hysteresis).
+     - ``make threshold-graze`` at every corner (commit aa6c366): exactly one pulse per cycle above each threshold and slowest edges of 0.49 to 1.13 ns. With two thin-oxide inverters after the starved one the edges were 3.6 to 10.7 ns (Design notes, Comparators). The state machine's catch flags count a cycle once in the Icarus bench.
    * - F9
      - Large-signal gm between 40 and 60 mV is 0.74 to 0.86 of the small-signal one, so the VDDA ratio reached 37 to 40%. Long switches at VGS = 0 leak nanoamps at fast_hot.
      - major
