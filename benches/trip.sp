@@ -47,9 +47,10 @@ xlhi yhi outhi vddh 0 sg13g2_inv_1
 
 * Trapezoidal integration stopped with 'timestep too small' on the lower OTA output in
 * 1 of 30 mismatch samples at typical. The bench has no crystal, so Gear costs nothing here.
-* reltol 3e-4 rather than the project's 1e-4 takes 40% less time. At 1e-3, 2 of 90 runs
-* stopped with a timestep too small (on xlo.gx and on nbias); at 3e-4 none of 90 did.
-.option method=gear reltol=3e-4
+* reltol 5e-4 rather than the project's 1e-4 takes half the time. At 1e-3, 2 of 90 runs
+* stopped with a timestep too small (on xlo.gx and on nbias). With the present comparators
+* none of the 90 stopped at 3e-4 or at 5e-4, and the two gave the same spread.
+.option method=gear reltol=5e-4
 
 .control
 set num_threads=1
