@@ -49,7 +49,7 @@ logic:
 flow:
 	sh flow/run.sh
 
-# whole circuit on transistors, typical corner (about 5 minutes)
+# whole circuit on transistors, typical corner (about 6 minutes)
 oscillator: rtl model layout
 	$(SIGNOFF) sim signoff/buntick.toml oscillator --corner typical --out build/signoff/oscillator
 

@@ -141,7 +141,7 @@ Comparator events are ignored for 34 cycles after CMP_EN rises. The GROW bound i
 
 The project needs ngspice 45, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
-The main job, the whole circuit on transistors at the typical corner (about 5 minutes on one core, building the state machine, the model and the layout first):
+The main job, the whole circuit on transistors at the typical corner (about 6 minutes on one core, building the state machine, the model and the layout first):
 
     make oscillator
 
