@@ -16,45 +16,47 @@ buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on r
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit 214b592, 2026-12-23, 28 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations. A second clean-clone run of commit 56766ff, which changed only documents, data and plots, gave the same figures in 31 minutes, so CI sits at about its 30-minute aim. The whole-circuit oscillator runs (20 to 27 minutes each) set that time. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The [datasheet](doc/datasheet.md) gives the main curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit e658f6b, 2026-12-24, 27 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations and used 116.9 minutes of CPU time (user plus system), so that a machine with two cores needs about an hour. The trip bench (90 runs, 23 minutes), the three whole-circuit oscillator runs (20 minutes, plus 6 for the main job before the tests) and the clock_duty bench (33 runs, 18 minutes) take most of it. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The [datasheet](doc/datasheet.md) gives the main curves.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Negative resistance, code 011, comparator and buffer inputs on XI | at most -75 kOhm | -148.7 kOhm | -160.2 kOhm | -146.1 kOhm | rneg | extracted core, other blocks' inputs from the schematic |
+| Negative resistance, code 011, comparator and buffer inputs on XI | at most -75 kOhm | -145.4 kOhm | -156.3 kOhm | -143.5 kOhm | rneg | extracted core, other blocks' inputs from the schematic |
 | Continuous power, VDDA, VDDL, VDDH and IBIAS, logic excluded | at most 40 nW | 19.5 nW | | | oscillator | extracted core, other blocks schematic |
-| CLK frequency | 32735.2 to 32800.8 Hz (typical), 32440 to 33096 Hz | 32775.5 Hz | 32775.4 Hz | 32775.6 Hz | oscillator | extracted core, other blocks schematic |
-| Motional current growth, 4 to 10 ms, from 80 nA | above 0% | 3.85% | 4.20% | 3.98% | oscillator | extracted core, other blocks schematic |
-| CLK duty, whole circuit, 8 to 10 ms | 40 to 60% | 50.5% | 51.0% | 48.6% | oscillator | extracted core, other blocks schematic |
-| CLK duty, 40 mV peak on XI | 40 to 60% | 50.2% | 50.8% | 47.8% | clock_duty | extracted core, other blocks schematic |
-| CLK duty, mean and 3 sigma of 30 mismatch samples | 40 to 60% | 46.2 to 53.7% | | | clock_duty | extracted core, other blocks schematic |
-| Comparator trip difference, mean and 3 sigma of 30 samples | 5 to 35 mV | 10.8 to 28.0 mV | 8.4 to 24.8 mV | 14.1 to 32.0 mV | trip | extracted core, other blocks schematic |
-| Comparator input coupling time constant, lower and upper | 1 to 10 ms | 3.04, 3.06 ms | 4.55, 4.57 ms | 1.71, 1.72 ms | coupling | schematic |
-| Phase margin of the amplifier's bias loop | at least 60 deg | 78.4 deg | 78.8 deg | 78.2 deg | stability | extracted core, other blocks schematic |
+| CLK frequency | 32735.2 to 32800.8 Hz (typical), 32440 to 33096 Hz | 32773.7 Hz | 32776.8 Hz | 32775.6 Hz | oscillator | extracted core, other blocks schematic |
+| Motional current growth over 80 periods from 1 ms, from 80 nA | above 0% | 1.86% | 2.00% | 1.88% | oscillator | extracted core, other blocks schematic |
+| CLK duty, whole circuit, 50 periods ending near 3.8 ms | 40 to 60% | 50.3% | 51.1% | 48.2% | oscillator | extracted core, other blocks schematic |
+| CLK duty, 40 mV peak on XI | 40 to 60% | 50.1% | 50.7% | 47.4% | clock_duty | extracted core, other blocks schematic |
+| CLK duty, mean and 3 sigma of 30 mismatch samples | 40 to 60% | 45.9 to 54.7% | | | clock_duty | extracted core, other blocks schematic |
+| Comparator trip difference, mean and 3 sigma of 30 samples | 5 to 35 mV | 12.4 to 30.7 mV | 9.8 to 28.8 mV | 14.5 to 34.1 mV | trip | extracted core, other blocks schematic |
+| Comparator input coupling time constant, lower and upper | 1 to 10 ms | 3.12, 3.23 ms | 4.67, 4.83 ms | 1.76, 1.83 ms | coupling | schematic |
+| Comparator threshold after the 34-cycle blanking that follows CMP_EN low, minus the one with CMP_EN held high, lower and upper | -2 to 2 mV (the project's own row) | -0.50, -0.75 mV | -0.50, -1.00 mV | -0.25, -0.50 mV | trip_enable | extracted core, other blocks schematic |
+| Comparator OUT pulses after the blanking without a signal above threshold | 0 (the project's own row) | 0 | 0 | 0 | trip_enable | extracted core, other blocks schematic |
+| Phase margin of the amplifier's bias loop | at least 60 deg | 78.1 deg | 78.5 deg | 77.9 deg | stability | extracted core, other blocks schematic |
 | Phase margin of the clock buffer's bias loop | at least 60 deg | 94.4 deg | 91.2 deg | 112.3 deg | stability | extracted core, other blocks schematic |
 | XI's DC level within 5 mV, from power-up | at most 100 ms | 0.31 ms | 0.39 ms | 0.31 ms | amp_startup | extracted core, other blocks schematic |
 | First CLK edge from power-up | at most 100 ms | 0.116 ms | 0.120 ms | 0.116 ms | buffer_startup | extracted core, other blocks schematic |
 | VDDA current with EN low, share of code 011 | at most 10% | 1.9% | 1.9% | 3.5% | legs | extracted |
 | VDDA current at code 011 (`signoff/amp_core.toml`) | 7.5 to 18 nA | 10.5 nA | 10.1 nA | 14.1 nA | legs | extracted |
-| Model against transistors, negative resistance error | at most 10% | 3.13% | 2.69% | 5.69% | model | model fitted to the extracted core |
-| Start-up from 1 mV on XI to the first CLK edge | at most 3 s | 83.5 ms | 0.07 ms | 107.4 ms | startup | model fitted to the extracted core and schematic buffer |
-| VDDA duty-cycled power over continuous (stretch: at most 35%) | at most 50% | 29.45% | | | duty_cycled | model fitted to the extracted core and schematic comparators |
+| Model against transistors, negative resistance error | at most 10% | 2.95% | 2.55% | 5.41% | model | model fitted to the extracted core |
+| Start-up from 1 mV on XI to the first CLK edge | at most 3 s | 86.0 ms | 0.07 ms | 110.4 ms | startup | model fitted to the extracted core and schematic buffer |
+| VDDA duty-cycled power over continuous (stretch: at most 35%) | at most 50% | 29.79% | | | duty_cycled | model fitted to the extracted core and schematic comparators |
 | Failures of the checker around the model | 0 | 0 | | | logic | RTL and model |
 | State machine outputs unknown after reset | 0 | 0 | | | logic | RTL |
-| Worst slack of the routed state machine, 5% derate, slow and fast Liberty | at least 0 ns | 0.265 ns (slow), 0.116 ns (fast) | | | flow | routed netlist |
+| Worst slack of the routed state machine, 5% derate, slow and fast Liberty | at least 0 ns | 0.260 ns (slow), 0.108 ns (fast) | | | flow | routed netlist |
 | Detailed-routing violations | 0 | 0 | | | flow | routed netlist |
 
-The whole-circuit rows come from a 10 ms run started at 80 nA of motional current (about 42 mV on XI) with the state machine in continuous mode through d_cosim. The start-up at slow_cold reads 0.07 ms because the clock buffer there already gives full-swing edges from 0.4 mV, below the 1 mV start. The duty-cycled run enters MODE = 1 at 257 mV on XI, averages VDDA over 11 whole OFF and ON periods and puts the whole macro, as an estimate from the blocks' supply currents, at 13.9 nW against 19.5 nW in continuous mode. The state machine's slack is its hold margin, since setup has the whole 30.5 us period. All four planted faults were caught in the same run: a drain stub on the wrong track in the layout script fails LVS, a level-shifter pull-down gated from the wrong input fails buffer_startup, an ON length of NG + NG/8 fails logic_bench (88 failures), and an upper comparator built with the lower one's 9:4 ratio fails duty_cycled_power, because the state machine then holds the amplifier on (100%).
+The whole-circuit rows come from a 3.84 ms run started at 80 nA of motional current (about 42 mV on XI) with the state machine in continuous mode through d_cosim, every figure over whole CLK periods from 1 ms on: frequency and power over 90 periods, growth between the first and the last ten of them, duty over the last 50. The 10 ms run of the earlier figures took frequency over 160 periods from 4 ms and power over 5 ms, so its frequencies differed by up to 1.8 Hz (55 ppm), its growth (4 to 10 ms, 164 periods) read about twice as much and its duty (from 8 ms) differed by up to 0.4%. The comparators' thresholds after CMP_EN rises come from the trip_enable bench: ramps of 0.25 mV a cycle that reach each threshold right after the state machine's 34-cycle blanking, once after CMP_EN was low from the operating point and once with CMP_EN held high; the difference is the row. The start-up at slow_cold reads 0.07 ms because the clock buffer there already gives full-swing edges from 0.4 mV, below the 1 mV start. The duty-cycled run enters MODE = 1 at 253 mV on XI, averages VDDA over 10 whole OFF and ON periods and puts the whole macro, as an estimate from the blocks' supply currents, at 13.6 nW against 19.5 nW in continuous mode. The state machine's slack is its hold margin, since setup has the whole 30.5 us period. All five planted faults were caught in the same run: a drain stub on the wrong track in the layout script fails LVS, a level-shifter pull-down gated from the wrong input fails buffer_startup, an ON length of NG + NG/8 fails logic_bench (85 failures), an upper comparator built with the lower one's 9:4 ratio fails duty_cycled_power, because the state machine then holds the amplifier on (100%), and the lower comparator's input well tied to its tail instead of VDDH fails comparator_lo_enable_shift at every corner (-3 to -3.75 mV).
 
 The power of each supply in the same whole-circuit runs, continuous mode, code 011:
 
 | Supply | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| VDDA (amplifier) | 6.14 nW | 5.59 nW | 8.73 nW |
-| VDDL (clock buffer, level shifter input) | 3.53 nW | 2.78 nW | 8.89 nW |
-| VDDH (bias, comparators off, level shifter, CLK) | 9.81 nW | 7.00 nW | 32.24 nW |
-| Total | 19.5 nW | 15.4 nW | 49.9 nW |
+| VDDA (amplifier) | 6.18 nW | 5.58 nW | 8.70 nW |
+| VDDL (clock buffer, level shifter input) | 3.56 nW | 2.80 nW | 8.97 nW |
+| VDDH (bias, comparators off, level shifter, CLK) | 9.79 nW | 7.01 nW | 31.12 nW |
+| Total | 19.5 nW | 15.4 nW | 48.8 nW |
 
-The specification's 40 nW applies at typical only. VDDH draws 24 nA at fast_hot, and no breakdown of it by device was made. A DC check of single devices at fast_hot shows a minimum-length thin-oxide PMOS, 0.3 um wide, leaking about 1 nA from 1.32 V, and the comparators' output stages and the level shifter hold several such devices. The comparators' input bias, which runs even with CMP_EN low so that their inputs keep following XI's mean, adds about 2.4 nW at typical.
+The specification's 40 nW applies at typical only. VDDH draws 24 nA at fast_hot, and no breakdown of it by device was made. A DC check of single devices at fast_hot shows a minimum-length thin-oxide PMOS, 0.3 um wide, leaking about 1 nA from 1.32 V, and the level shifter and the comparators' output chains hold several such devices. Each comparator's output inverter, whose PMOS is off while OUT rests low, is thick oxide, which leaks a few pA there. The comparators' input bias, which runs even with CMP_EN low so that their inputs keep following XI's mean, adds about 2.4 nW at typical.
 
 ## Working amplitude
 
@@ -149,4 +151,4 @@ The tests, which build the state machine, the Verilog-A model and the layout, ru
 
     make test
 
-`.ci/run` installs what is missing, runs both steps and prints its CPU time, which must stay well under 120 minutes so that CI also finishes on a machine with two cores. The runs outside CI are make targets, each recorded with its results in the design notes or below: `make crossings`, `make reenable`, `make working-amplitude`, `make crystal-loss`, `make amplitude-steps`, `make trip-200`, `make threshold-graze`, `make trip-crossings` and `make duty-codes`. `make flow` runs the state machine through the stock flow alone, and `make datasheet-runs` and `make datasheet-plots` remake the datasheet's curves.
+`.ci/run` installs what is missing, runs both steps and prints its CPU time, which must stay under 120 minutes so that CI also finishes on a machine with two cores. The run above used 116.9 minutes, so new benches need room made first; the design notes (Benches, CI time) give each bench's share. The runs outside CI are make targets, each recorded with its results in the design notes or below: `make crossings`, `make reenable`, `make working-amplitude`, `make crystal-loss`, `make amplitude-steps`, `make trip-200`, `make threshold-graze`, `make trip-crossings` and `make duty-codes`. `make flow` runs the state machine through the stock flow alone, and `make datasheet-runs` and `make datasheet-plots` remake the datasheet's curves.

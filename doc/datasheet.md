@@ -33,30 +33,32 @@ The three corners below are the specification's: typical (tt, 0.55 V, 1.2 V, 27 
 
 ## Electrical characteristics
 
-Every figure in this table comes from the sign-off run of `.ci/run` on a clean clone at commit 214b592 (2026-12-23), unless its row names another run. The source column says what was simulated: "extracted" is the amplifier core from its Magic extraction (capacitance only) with the other blocks' schematics around it, "schematic" a block simulated from its schematic, and "model" the Verilog-A amplifier with XSPICE stand-ins, all fitted in the same run and at the same corner to the extracted core and the schematic blocks.
+Every figure in this table comes from the sign-off run of `.ci/run` on a clean clone at commit e658f6b (2026-12-24), unless its row names another run. The source column says what was simulated: "extracted" is the amplifier core from its Magic extraction (capacitance only) with the other blocks' schematics around it, "schematic" a block simulated from its schematic, and "model" the Verilog-A amplifier with XSPICE stand-ins, all fitted in the same run and at the same corner to the extracted core and the schematic blocks.
 
 | Parameter | Conditions | typical | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Negative resistance | code 011, 32.768 kHz, comparator and buffer inputs on XI | -148.7 kOhm | -160.2 kOhm | -146.1 kOhm | at most -75 kOhm | extracted |
+| Negative resistance | code 011, 32.768 kHz, comparator and buffer inputs on XI | -145.4 kOhm | -156.3 kOhm | -143.5 kOhm | at most -75 kOhm | extracted |
 | VDDA current | code 011, EN high | 10.5 nA | 10.1 nA | 14.1 nA | 7.5 to 18 nA | extracted |
 | VDDA current with EN low | share of code 011 | 1.9% | 1.9% | 3.5% | at most 10% | extracted |
-| Continuous power | VDDA, VDDL, VDDH and IBIAS, logic excluded | 19.5 nW | 15.4 nW | 49.9 nW | at most 40 nW at typical | extracted core, schematic blocks |
-| VDDA power, duty-cycled | over continuous, 11 whole periods | 29.45% | | | at most 50% (stretch 35%) | model |
-| Whole macro power, duty-cycled | estimate from the blocks' supply currents | 13.9 nW | | | | model and schematic |
-| Start-up | 1 mV on XI to the first CLK edge | 83.5 ms | 0.07 ms | 107.4 ms | at most 3 s | model |
-| Start-up to 90% of the working amplitude | from 1 mV on XI | 1.26 s | 1.20 s | 1.12 s | | model |
+| Continuous power | VDDA, VDDL, VDDH and IBIAS, logic excluded | 19.5 nW | 15.4 nW | 48.8 nW | at most 40 nW at typical | extracted core, schematic blocks |
+| VDDA power, duty-cycled | over continuous, 10 whole periods | 29.79% | | | at most 50% (stretch 35%) | model |
+| Whole macro power, duty-cycled | estimate from the blocks' supply currents | 13.6 nW | | | | model and schematic |
+| Start-up | 1 mV on XI to the first CLK edge | 86.0 ms | 0.07 ms | 110.4 ms | at most 3 s | model |
+| Start-up to 90% of the working amplitude | from 1 mV on XI | 1.28 s | 1.22 s | 1.14 s | | model |
 | Smallest XI amplitude for a full-swing CLK edge | sine from 0, 0.2 mV a cycle | 1.6 mV | 0.4 mV | 2.0 mV | | schematic |
-| CLK frequency | whole circuit, continuous mode | 32775.5 Hz | 32775.4 Hz | 32775.6 Hz | 32440 to 33096 Hz | extracted core, schematic blocks |
-| CLK duty | whole circuit, continuous mode | 50.5% | 51.0% | 48.6% | 40 to 60% | extracted core, schematic blocks |
-| CLK duty | 40 mV peak on XI | 50.2% | 50.8% | 47.8% | 40 to 60% | schematic |
-| Lower and upper trip amplitude | above XI's mean, nominal devices | 46.3, 67.3 mV | | | | schematic |
-| Trip difference | mean and 3 sigma of 30 mismatch samples | 10.8 to 28.0 mV | 8.4 to 24.8 mV | 14.1 to 32.0 mV | 5 to 35 mV | schematic |
-| Comparator input coupling | time constant, lower and upper | 3.04, 3.06 ms | 4.55, 4.57 ms | 1.71, 1.72 ms | 1 to 10 ms | schematic |
-| Amplifier bias loop phase margin | motional branch removed | 78.4 deg | 78.8 deg | 78.2 deg | at least 60 deg | extracted core, schematic blocks |
+| CLK frequency | whole circuit, continuous mode, 90 periods from 1 ms | 32773.7 Hz | 32776.8 Hz | 32775.6 Hz | 32440 to 33096 Hz | extracted core, schematic blocks |
+| CLK duty | whole circuit, continuous mode, 50 periods ending near 3.8 ms | 50.3% | 51.1% | 48.2% | 40 to 60% | extracted core, schematic blocks |
+| CLK duty | 40 mV peak on XI | 50.1% | 50.7% | 47.4% | 40 to 60% | schematic |
+| Lower and upper trip amplitude | above XI's mean, nominal devices, 1 mV a cycle | 45.3, 66.3 mV | | | | schematic (the duty_cycled bench's fit) |
+| Lower and upper threshold after enable | after the 34-cycle blanking that follows CMP_EN low, minus the one with CMP_EN held high | -0.50, -0.75 mV | -0.50, -1.00 mV | -0.25, -0.50 mV | -2 to 2 mV (the project's own limit) | schematic |
+| Comparator OUT edges | 10-90%, amplitude grazing each threshold by 0.2 mV a cycle, into a kit inverter | 0.60 ns | 1.13 ns | 0.51 ns | 2.5 ns (design review) | schematic, `make threshold-graze` at commit aa6c366 |
+| Trip difference | mean and 3 sigma of 30 mismatch samples | 12.4 to 30.7 mV | 9.8 to 28.8 mV | 14.5 to 34.1 mV | 5 to 35 mV | schematic |
+| Comparator input coupling | time constant, lower and upper | 3.12, 3.23 ms | 4.67, 4.83 ms | 1.76, 1.83 ms | 1 to 10 ms | schematic |
+| Amplifier bias loop phase margin | motional branch removed | 78.1 deg | 78.5 deg | 77.9 deg | at least 60 deg | extracted core, schematic blocks |
 | XI settled after power-up | within 5 mV | 0.31 ms | 0.39 ms | 0.31 ms | at most 100 ms | extracted core, schematic blocks |
 | First CLK edge after power-up | 40 mV peak on XI | 0.116 ms | 0.120 ms | 0.116 ms | at most 100 ms | schematic |
-| Model negative resistance error | against the transistors | 3.1% | 2.7% | 5.7% | at most 10% | model and extracted |
-| State machine slack | routed, 5% derate, slow and fast Liberty | 0.265 ns (slow), 0.116 ns (fast) | | | at least 0 | routed netlist |
+| Model negative resistance error | against the transistors | 3.0% | 2.6% | 5.4% | at most 10% | model and extracted |
+| State machine slack | routed, 5% derate, slow and fast Liberty | 0.260 ns (slow), 0.108 ns (fast) | | | at least 0 | routed netlist |
 
 The continuous power at slow_cold and fast_hot comes from the same whole-circuit runs as the typical figure. The specification holds it at typical only.
 
@@ -74,13 +76,13 @@ After RESET_N rises, the macro runs in continuous mode (MODE = 0): EN stays high
 | ON | 1 | 0 | NG + NG/16 cycles have passed, to OFF; every 64th time to START |
 | HOLD, RETRY | 1 | 0 | 262,144 cycles have passed, to START |
 
-Comparator events are ignored for 34 cycles after CMP_EN rises. The comparators' input wells sit on VDDH, so their thresholds do not depend on how long CMP_EN was low: within 1 mV of their steady values from 0.4 ms after CMP_EN rises, which the blanking covers 2.5 times over.
+Comparator events are ignored for 34 cycles (1.04 ms) after CMP_EN rises. The comparators' input wells sit on VDDH, so their thresholds hardly depend on how long CMP_EN was low: the offset that the rise leaves between each comparator's inputs, referred to XI, is within 1 mV of zero from 0.4 ms after the rise at every corner (hand runs without a signal), and a threshold measured right after the blanking lies 0.25 to 1.0 mV below the one with CMP_EN held high (trip_enable, table above).
 
 The VDDA ratio is set by the crystal and the amplifier, not by the state machine: the ON share is about ESR/|Rneg| at the thresholds, plus the sixteenth. A crystal of higher ESR or a lower leg code raises it.
 
 ## Curves
 
-The curves come from the runs of `make datasheet-runs` named under each plot, made on the circuits of the sign-off run above. `doc/plots.py` (`make datasheet-plots`) draws them from the files in `doc/data/`, which `runs/datasheet.sh` extracts from the runs.
+The curves come from the runs of `make datasheet-runs` named under each plot, made on the circuits of commit 214b592, before the sign-off run above. Since then the comparators' input wells moved to VDDH and their output chain grew, and the state machine's blanking shrank to 34 cycles, so the trip difference and the duty-cycled curves show the earlier comparators and logic; they were not run again for this edition. The clock duty curves involve none of those changes. The comparators' inputs load XI, so the negative resistance and start-up curves moved too, by about 2 to 3% in the table above (-148.7 to -145.4 kOhm and 83.5 to 86.0 ms at typical). `doc/plots.py` (`make datasheet-plots`) draws them from the files in `doc/data/`, which `runs/datasheet.sh` extracts from the runs.
 
 The negative resistance scales almost linearly with the leg code, about -50 kOhm a leg unit. Code 000 leaves only the keeper, which cannot sustain the crystal, and code 001 gives about -42 to -53 kOhm, too little against the specification's -75 kOhm but enough to hold a crystal of 30 kOhm ESR.
 

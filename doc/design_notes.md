@@ -38,15 +38,41 @@ Failures met while building buntick, each with its cause and the fix that went i
 
 **Amplifier output pushed to VDDA on a sudden start.** A crystal started at 40 mV makes the PMOS current rectify, and until XI's mean has moved to its value under oscillation XO sits near 0.5 V. On the first circuit that took about 3 ms, so the oscillator bench measured growth only from 4 ms on. With the present amp_core (extracted) XI's mean is within 1 mV of its value under oscillation 0.9 ms after the reset's release, the VDDA current within 2% after 1.3 ms and the buffer's gp within 0.5 mV after 0.5 ms (hand run of the oscillator deck at typical for 5 ms, reltol 1e-3, 2026-12-23), so the bench now takes every figure from 1 ms on.
 
-**CI time.** The sign-off runs took about 184 CPU-minutes, most of it in three benches: clock_duty (33 runs of 2 minutes), oscillator (3 runs of 20 to 27 minutes) and trip (90 runs of 25 seconds). Nearly all of a whole-circuit run goes into loading the devices (100 of 112 seconds per simulated millisecond at typical), and the steps crowd at the clock edges, about 300 points per edge. The benches were made leaner without dropping a row, corner or sample:
+**CI time.** The sign-off runs of the clean-clone CI run at commit b578b62 took about 184 CPU-minutes, most of it in three benches: clock_duty (33 runs of 2 minutes), oscillator (3 runs of 20 to 27 minutes) and trip (90 runs of 25 seconds). Nearly all of a whole-circuit run goes into loading the devices (100 of 112 seconds per simulated millisecond at typical), and the steps crowd at the clock edges, about 300 points per edge. The benches were made leaner without dropping a row, corner or sample:
 
 | Bench | Change | CPU per run at typical, before and after |
 |---|---|---|
-| oscillator | 4 ms instead of 10 ms, every figure over whole periods from 1 ms, reltol 1e-3 (a third fewer steps; the crystal's step stays 0.1 us with Gear) | 1130 s, 316 s |
-| clock_duty | NBIAS from a copy of amp_core's reference diode instead of a whole idle amp_core, mean step at 0.1 ms instead of 0.4 ms | 122 s, 31 s |
-| trip | reltol 3e-4 | 25 s, 15 s |
+| oscillator | 3.84 ms instead of 10 ms, every figure over whole periods from 1 ms, reltol 1e-3 (a third fewer steps; the crystal's step stays 0.1 us with Gear). Frequency and power over 90 periods instead of 160 periods and 5 ms, growth over 80 periods instead of 164, duty over 50 periods as before | 1130 s, 385 s |
+| clock_duty | NBIAS from a copy of amp_core's reference diode instead of a whole idle amp_core, mean step at 0.1 ms instead of 0.4 ms | 122 s, 33 s |
+| trip | reltol 5e-4 | 25 s, 15 s |
+| trip_enable, new | reltol 5e-4 against 3e-4 | 165 s, 129 s (mean of the three corners, run three at a time) |
+| startup, duty_cycled, model | a fit deck run once per sign-off run and shared (Model, below) | saves about 110 s at typical |
+| flow | placement density 0.5 instead of 0.65: the detailed router clears 387 violations in 390 CPU-seconds at 0.65 and routes in 150 at 0.5, with the same slack | 443 s, 192 s of user time in the flow's steps |
 
-reltol 1e-3 did not serve the clock_duty bench. With abstol, chgtol and vntol varied in turn, some corner always stopped with "timestep too small" on NBIAS or on a sink node of the idle amp_core, so that bench keeps 1e-4. trtol 25 cut the points at the edges by a third but not the time, because each point took more Newton iterations. The copy of the reference diode moved the clock_duty figures by -0.14% at typical, -0.09% at slow_cold and -0.43% at fast_hot, where amp_core's own leakage into NBIAS is missing, and widened the 3 sigma spread of 30 mismatch samples from 46.2 to 53.7% to 45.9 to 54.7% (sigma 1.47%, within the sampling error of 30 samples). The same copy in the model's buffer fit halved the smallest amplitude for a full-swing edge (1.6 to 0.8 mV at typical) and with it the start-up time, so the fit keeps the whole amp_core. The trip bench gave the same trip points at reltol 1e-3 as at 1e-4 in eight mismatch samples at typical, two of them 1 mV apart, the ramp's step, but 2 of 90 mismatch samples then stopped with "timestep too small" (on the lower comparator's GX and on NBIAS). At 3e-4 none of 90 stopped, and the trip bench and the trip_enable bench run at that setting. The trip_enable bench and the model's fits of the comparators add about 15 CPU-minutes to CI. The oscillator bench at reltol 1e-3 and chgtol 1e-15 then stopped at typical with "timestep too small" at 2.66 ms and no node named, on the first clean-clone run after the comparators' output chain grew by two inverters (CMP_EN is low there, so the chain sits still). The same deck ran through with chgtol 1e-16 (387 s), reltol 3e-4 (390 s) or reltol 5e-4 (345 s), three runs at once, with the same figures to 0.3% in power and 0.002% in frequency; the bench now runs chgtol 1e-16 at reltol 1e-3.
+The clean-clone CI run of commit e658f6b (2026-12-24, 8 cores, 27 minutes of wall time) used 116.9 CPU-minutes in all (user 112.6, system 4.3), builds, tests, faults and the README's main job included. Each bench's share, from its run folders (start of the run's command to its last file; the runs do not share a core, so this is CPU time within a few percent):
+
+| Part | Runs | Minutes |
+|---|---|---|
+| trip | 90 | 22.7 |
+| oscillator, sign-off | 3 | 20.1 |
+| clock_duty | 33 | 18.1 |
+| startup (its time includes waits for a fit that duty_cycled runs) | 3 | 10.3 |
+| fault comparator_lo_well_on_tail (trip_enable) | 3 | 8.7 |
+| trip_enable | 3 | 7.6 |
+| fault comparator_hi_lower_ratio (duty_cycled) | 1 | 6.6 |
+| oscillator, the README's main job | 1 | 6.4 |
+| duty_cycled | 1 | 6.2 |
+| flow | 1 | 2.9 |
+| fault on_length_eighth (logic) | 1 | 1.7 |
+| logic | 1 | 1.5 |
+| buffer_startup | 3 | 1.5 |
+| fault shifter_pulldown_gate (buffer_startup) | 3 | 1.2 |
+| amp_startup, model, stability, rneg, coupling, legs (both configurations) | 21 | 1.0 |
+| builds, measure tests, amp_core's checks and the rest | | about 0.4 |
+
+That leaves about 3 minutes under the 120 that a machine with two cores allows, so benches that come later need room made first. The trip bench's 90 runs are the largest share. Two ways to cut its time were tried and dropped: replacing the idle amp_core by a copy of its reference diode halved the run time but moved the trip points by 3 to 5 mV (XI's mean sat 5.8 mV lower without the amplifier), and steps of up to 1 us instead of 0.5 us (with a 10 GOhm IBIAS source) saved nothing and stopped a fast_hot sample. Steps of up to 10 us in trip_enable's quiet millisecond before the ramps saved nothing either, and reltol 3e-4 in clock_duty saved a quarter with the same duty to 0.01% but stopped at least 8 of the first 80 runs (mismatch samples at every corner, a run outside CI). reltol 2e-3 in the oscillator bench saved only 5%, with the same figures, and was not taken.
+
+reltol 1e-3 did not serve the clock_duty bench. With abstol, chgtol and vntol varied in turn, some corner always stopped with "timestep too small" on NBIAS or on a sink node of the idle amp_core, so that bench keeps 1e-4. trtol 25 cut the points at the edges by a third but not the time, because each point took more Newton iterations. The copy of the reference diode moved the clock_duty figures by -0.14% at typical, -0.09% at slow_cold and -0.43% at fast_hot, where amp_core's own leakage into NBIAS is missing, and widened the 3 sigma spread of 30 mismatch samples from 46.2 to 53.7% to 45.9 to 54.7% (sigma 1.47%, within the sampling error of 30 samples). The same copy in the model's buffer fit halved the smallest amplitude for a full-swing edge (1.6 to 0.8 mV at typical) and with it the start-up time, so the fit keeps the whole amp_core. The trip bench gave the same trip points at reltol 1e-3 as at 1e-4 in eight mismatch samples at typical, two of them 1 mV apart, the ramp's step, but 2 of 90 mismatch samples then stopped with "timestep too small" (on the lower comparator's GX and on NBIAS). At 3e-4 none of 90 stopped. With the present comparators none of the 90 stopped at 5e-4 either, with the same spread, and the trip bench and the trip_enable bench run at 5e-4. The trip_enable bench and the model's fits of the comparators add about 15 CPU-minutes to CI. The oscillator bench at reltol 1e-3 and chgtol 1e-15 then stopped at typical with "timestep too small" at 2.66 ms and no node named, on the first clean-clone run after the comparators' output chain grew by two inverters (CMP_EN is low there, so the chain sits still). The same deck ran through with chgtol 1e-16 (387 s), reltol 3e-4 (390 s) or reltol 5e-4 (345 s), three runs at once, with the same figures to 0.3% in power and 0.002% in frequency; the bench now runs chgtol 1e-16 at reltol 1e-3.
 
 **A start from 200 nA stopped at 0.38 ms.** The first circuit, started at 200 nA of motional current, stopped at typical with "timestep too small" and no node named. A dump of every node over the last 20 us showed the stop on a clock buffer edge, with clk_low halfway through its swing and the level shifter's input inverter switching. The same edge ran through with abstol 0.1 pA, with chgtol 1e-16, or with 20 fF on clk_low, but not with itl4 raised to 100. Later runs of the revised circuit stopped the same way on NBIAS ("trouble with node ibias"), at a level-shifter edge or within 2 ms of an EN edge, and a 1 pF NBIAS decoupling capacitor made the slow_cold case stop earlier. No device or node was found that causes it. The oscillator deck runs with abstol 0.1 pA and chgtol 1e-15 (10% more run time), which ran through every whole-circuit start tried, and the reenable deck, whose EN edges stopped every corner at chgtol 1e-15, runs chgtol 1e-16 at twice the run time.
 
@@ -117,7 +143,7 @@ The kick seen on XG - RG after the rise, referred to XI through the coupling rat
 | upper, typical and fast_hot, wells on VDDH | -0.6 to -0.8 | -0.4 to -0.7 | -0.2 to -0.5 | -0.1 to -0.3 | the rise | the rise |
 | upper, slow_cold, wells on VDDH | -1.0 | -0.9 | -0.7 | -0.5 | the rise | 0.4 ms |
 
-"The rise" means from the first figure, 20 us after CMP_EN rises, once the tail has turned on. Times marked "about" are extrapolated from the decay between 4 and 6 ms. These are offsets, not ramps. The trip_enable bench ramps the sine by 0.25 mV a cycle so that each threshold is reached 10 to 16 cycles after the blanking. With the wells on VDDH it reads shifts of -0.5 and -0.5 mV at typical, -0.25 and -0.75 mV at slow_cold and -0.25 and -0.25 mV at fast_hot (lower and upper), with no false pulse (`signoff sim signoff/buntick.toml trip_enable --corner X`, schematic comparators, amp_core extracted, 2026-12-23). With the lower comparator's wells put back on TAIL (the planted fault `comparator_lo_well_on_tail`) it fires in the first cycle after the blanking at every corner, which gives -3.0, -2.75 and -3.5 mV and 4, 3 and 6 false pulses. The steady thresholds there are 44.9 and 65.4 mV at typical, 41.4 and 59.9 mV at slow_cold and 46.4 and 69.4 mV at fast_hot. The lower comparator still gives one pulse about 7 us after CMP_EN rises at typical and slow_cold, from the start-up of its second stage rather than its inputs, and the blanking hides it. The trip bench reads 45.25 and 66.25 mV at typical, 41.25 and 60.25 mV at slow_cold and 46.25 and 70.25 mV at fast_hot, against 46.25 and 67.25, 42.25 and 59.25, and 50.25 and 74.25 mV with the wells on TAIL (`signoff sim signoff/buntick.toml trip --corner X --samples 0`). Thirty mismatch samples of the trip bench at typical give a difference of 11.7 to 28.5 mV as mean and 3 sigma (`signoff sim signoff/buntick.toml trip --corner typical -j 3`, 2026-12-23). The gate-to-well capacitance now loads XG instead of following it, so the coupling bench reads 3.12 and 3.23 ms at typical, 4.67 and 4.83 ms at slow_cold and 1.76 and 1.83 ms at fast_hot (lower and upper). VDDH current of both comparators at typical is 2.34 nA with CMP_EN low and 29.1 nA with it high, against 2.35 and 29.2 nA before (hand runs above).
+"The rise" means from the first figure, 20 us after CMP_EN rises, once the tail has turned on. Times marked "about" are extrapolated from the decay between 4 and 6 ms. These are offsets, not ramps. The trip_enable bench ramps the sine by 0.25 mV a cycle so that each threshold is reached 10 to 16 cycles after the blanking. With the wells on VDDH and the 34-cycle blanking, the clean-clone CI run of commit e658f6b (schematic comparators, amp_core extracted, 2026-12-24) reads shifts of -0.5 and -0.75 mV at typical, -0.5 and -1.0 mV at slow_cold and -0.25 and -0.5 mV at fast_hot (lower and upper), with no false pulse. With the lower comparator's wells put back on TAIL (the planted fault `comparator_lo_well_on_tail`, same run) it fires in the first cycle after the blanking at every corner, which gives -3.0, -3.75 and -3.75 mV and 4, 7 and 7 false pulses. The steady thresholds there are 44.9 and 65.4 mV at typical, 41.2 and 59.9 mV at slow_cold and 46.7 and 69.9 mV at fast_hot, on the bench's 0.25 mV steps. An earlier run with the 66-cycle blanking read -0.5/-0.5, -0.25/-0.75 and -0.25/-0.25 mV. The lower comparator still gives one pulse about 7 us after CMP_EN rises at typical and slow_cold, from the start-up of its second stage rather than its inputs, and the blanking hides it. The trip bench reads 45.25 and 66.25 mV at typical, 41.25 and 60.25 mV at slow_cold and 46.25 and 70.25 mV at fast_hot, against 46.25 and 67.25, 42.25 and 59.25, and 50.25 and 74.25 mV with the wells on TAIL (`signoff sim signoff/buntick.toml trip --corner X --samples 0`). Thirty mismatch samples of the trip bench at typical give a difference of 11.7 to 28.5 mV as mean and 3 sigma (`signoff sim signoff/buntick.toml trip --corner typical -j 3`, 2026-12-23). The gate-to-well capacitance now loads XG instead of following it, so the coupling bench reads 3.12 and 3.23 ms at typical, 4.67 and 4.83 ms at slow_cold and 1.76 and 1.83 ms at fast_hot (lower and upper). VDDH current of both comparators at typical is 2.34 nA with CMP_EN low and 29.1 nA with it high, against 2.35 and 29.2 nA before (hand runs above).
 
 **Thin-oxide input pair leaked into the GOhm inputs.** The thin-oxide gates leak 0.3 to 3 pA each, which pulled the two inputs several millivolts apart and was still settling after milliseconds. The input units are thick-oxide `sg13_hv_pmos`. Their larger slope factor (about 1.55) moved the ratios to 9:4 and 13:4 for 40 and 60 mV.
 
@@ -222,3 +248,7 @@ The model benches (`model`, `startup`, `duty_cycled`) fit `model/amp_core.va` an
 **XSPICE hysteresis blocks stopped the model runs.** The first stand-ins used the `hyst` code model on XI's swing. The logic bench then stopped with "timestep too small" on the crystal's branch within 50 ms, and a narrower input domain made it stop at 31 us. The stand-ins now compare with a smooth tanh in a B-source (0.1 mV wide) into an ADC bridge, and the buffer's hysteresis is a digital set-reset latch.
 
 **The checker's summary was not found.** The first logic bench runs showed no `failures` line although the checker had run, because the script read ngspice's standard output while Icarus writes into ngspice's own log. The bench now reads the log. The checker also flushes its output after the lines it prints, because nothing flushes Icarus's output when ngspice ends; whether lines are lost without the flush was not tried.
+
+**The logic bench lost its model when the stand-ins grew.** When the comparator stand-ins began to take the enable shifts (`lo_shift_mv`, `hi_shift_mv`), the logic bench, whose model values are typed in from the duty_cycled fit rather than fitted, still held the older set, and the clean-clone CI run of commit dd68f09 stopped it with "key lo_shift_mv not known in dictionary". Its on_length_eighth fault then could not be judged, since the bench failed without the fault too. The typed-in set now holds every key that the stand-ins read, with the values of that run's duty_cycled fit at typical, and the bench runs again (0 failures, 87 periods in 1 s of the scaled crystal).
+
+**Fits made once per run.** The startup and duty_cycled benches both fit the large-signal transconductance (43 s) and the clock buffer (67 s) at typical, and the model, startup and duty_cycled benches all fit the small-signal model. `fit::spice` now names each deck by a hash of its text, the corner's header and the netlist without its comment lines, and keeps its log in the sign-off run's output folder. A bench that needs the same deck takes that log, or waits while another bench runs it, and notes where the log came from beside its own deck (`NAME.from`). A run of startup, duty_cycled and model at typical gave the same figures as the CI run before the change (power ratio 29.79%, first edge 85.95 ms, model error 2.95%). The folder lies inside the run's output, which each run empties, so nothing carries over from an earlier run.
