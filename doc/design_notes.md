@@ -169,7 +169,7 @@ Both thresholds sit 1.6 to 3.8 mV below their trip-bench values, within the 5 mV
 
 **Edges while the amplitude grazes a threshold.** `make threshold-graze` steps the sine of the trip bench by 0.2 mV a cycle across each threshold (190 cycles) and counts every OUT edge into the kit cell. The first runs (2026-12-23, schematic, default charge tolerance) read slowest 10-90% edges of 35 to 64 ns, but the waveform showed ngspice stepping 40 ns across an edge of OUT, so the bench sets `chgtol=1e-17`. With it, slow_cold gave 172 lower and 87 upper pulses, exactly one per cycle above threshold, and edges of 1.5 to 3.6 ns; the typical run stopped with "timestep too small" on the bias mirror at 1.55 ms. With `abstol=1e-13` added and the wells on VDDH (commit c6533fc), typical and fast_hot ran through: one pulse per cycle above threshold (lower 156 and 147, upper 52 and 26, equal counts at 10% and 90% of VDDH, shortest spacing 0.99 period), but the slowest edges were 3.8 ns at typical and 10.7 ns at fast_hot, against the 2.5 ns asked for. Cause: the starved first inverter moves X1 over hundreds of nanoseconds, and two minimum stages after it sharpened that only by their gains. First fix: two more minimum thin-oxide inverters before OUT in both comparators (commit 2e7a8cf). Every corner then gave one pulse per cycle above threshold and slowest edges of 0.17 to 0.29 ns, but a hand-run DC operating point of comparator_lo alone with CMP_EN low at fast_hot (ff, 1.32 V, 70 C) showed it drawing 1.35 nA more from VDDH (9.26 against 7.92 nA), and the whole-circuit oscillator bench read 53.5 nW at fast_hot against 50.0 nW before. A minimum thin-oxide PMOS leaks about 1 nA off at fast_hot, a thick-oxide one of 0.3/0.45 um about 6 pA; a thin-oxide L of 0.5 um leaked more than the minimum length (12.1 nA), since the kit's models give the minimum length the higher threshold. Second fix: inverters 2 to 5 in thick oxide (0.3/0.45 um, the output PMOS 0.6/0.45 um), with which comparator_lo draws 5.84 nA at fast_hot in the same hand run, 2.1 nA less than the three thin-oxide stages did, and edges of 1.4 ns or less (commit 5b40745). But in the clean-clone CI run of commit dd68f09, 1 of 90 trip samples (typical, seed 14) stopped with "timestep too small" on the bench's IBIAS mirror at 1.11 ms, and the same 90 samples stopped 2 times at reltol 5e-4 and once with the IBIAS mirror replaced by a 2 nA source with 10 GOhm; each stop came while the lower comparator was firing every cycle, 0.18 to 0.5 of a cycle after XI's rising zero crossing (read from the stop times, not from waveforms). Tighter abstol and chgtol ran seed 14 through at twice the time. The five thin-oxide stages ran all 90 samples through at reltol 3e-4. Third fix: inverters 2 to 4 thin oxide and only the output inverter thick oxide, since OUT rests low and the output PMOS is the chain's main off leakage. comparator_lo then draws 7.49 nA at fast_hot (7.92 nA with the original three stages) and 3.22 nA at typical, and all 90 trip samples run through at reltol 3e-4 (schematic, `signoff sim signoff/buntick.toml trip --corner typical,slow_cold,fast_hot --samples 30`). At commit aa6c366 (`signoff sim runs/outside.toml threshold_graze --schematic --corner slow_cold,fast_hot,typical`, schematic) every corner gives one pulse per cycle above threshold (lower 156, 174 and 147 at typical, slow_cold and fast_hot, upper 52, 82 and 26, shortest spacing 0.98 to 0.99 period) and slowest edges of 0.60/0.60 ns at typical, 1.13/1.12 ns at slow_cold and 0.51/0.49 ns at fast_hot (lower/upper), against 2.5 ns. The nominal trip bench gave the same trip points with every chain tried (45.25 and 66.25 mV at typical). The comparators still have no hysteresis (pending, comparator_hysteresis).
 
-**Trip difference over 200 mismatch samples.** An earlier run of `make trip-200` was stopped after 66 samples (mean 20.0 mV, sigma 2.5 mV). After the wells fix (commit c6533fc, `signoff sim signoff/buntick.toml trip --schematic --corner typical --samples 200 -j 5`, schematic, about 10 minutes on 5 cores) 199 of 200 samples ran at the bench's reltol 3e-4; sample 39 stopped with "timestep too small" on NBIAS at 0.69 ms, and the same deck at reltol 1e-4 gave it 47.25 and 66.25 mV, a difference of 19 mV. Over all 200: lower 40.25 to 48.25 mV (mean 45.1, sigma 1.6), upper 62.25 to 70.25 mV (mean 65.9, sigma 1.6), difference 15 to 27 mV (mean 20.8 mV, sigma 2.2 mV), none outside 5 to 35 mV. The bench resolves 1 mV, its amplitude step per cycle. The 30 samples per corner that CI runs (seeds 1 to 30) all ran at 3e-4 in the runs of this change; one stop in 200 at that setting means a new sample set may need the tighter tolerance.
+**Trip difference over 200 mismatch samples.** An earlier run of `make trip-200` was stopped after 66 samples (mean 20.0 mV, sigma 2.5 mV). After the wells fix (commit c6533fc, `signoff sim signoff/buntick.toml trip --schematic --corner typical --samples 200 -j 5`, schematic, about 10 minutes on 5 cores) 199 of 200 samples ran at the bench's reltol 3e-4; sample 39 stopped with "timestep too small" on NBIAS at 0.69 ms, and the same deck at reltol 1e-4 gave it 47.25 and 66.25 mV, a difference of 19 mV. Over all 200: lower 40.25 to 48.25 mV (mean 45.1, sigma 1.6), upper 62.25 to 70.25 mV (mean 65.9, sigma 1.6), difference 15 to 27 mV (mean 20.8 mV, sigma 2.2 mV), none outside 5 to 35 mV. The bench resolves 1 mV, its amplitude step per cycle. These 200 ran with the comparators' earlier output chain. The 30 samples per corner that CI runs (seeds 1 to 30) run through with the present comparators at the bench's present reltol 5e-4; one stop in 200 here means that another set of samples may stop.
 
 **Supply crossings.** `make trip-crossings` ran the trip bench once at each crossing (2026-12-23, schematic, before the amplifier's latest revision): slow_cold at 0.60 V and 1.32 V gave 42.25 and 59.25 mV (difference 17 mV), slow_cold at 0.50 V and 1.32 V the same, and fast_hot at 0.50 V and 1.08 V gave 50.25 and 73.25 mV (23 mV), each equal to its corner at the nominal supplies. Both comparators worked at every crossing. With the amplifier's latest revision the nominal trip bench reads 46.25 and 67.25 mV at typical, 42.25 and 59.25 mV at slow_cold and 50.25 and 73.25 mV at fast_hot.
 
