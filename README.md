@@ -16,7 +16,7 @@ buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on r
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit e658f6b, 2026-12-24, 27 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations and used 116.9 minutes of CPU time (user plus system), so that a machine with two cores needs about an hour. The trip bench (90 runs, 23 minutes), the three whole-circuit oscillator runs (20 minutes, plus 6 for the main job before the tests) and the clock_duty bench (33 runs, 18 minutes) take most of it. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The [datasheet](doc/datasheet.md) gives the main curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit e658f6b, 2026-12-24, 27 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations and used 116.9 minutes of CPU time (user plus system); a second run of the same circuits used 132.2 minutes (below). The trip bench (90 runs, 23 minutes), the three whole-circuit oscillator runs (20 minutes, plus 6 for the main job before the tests) and the clock_duty bench (33 runs, 18 minutes) take most of it. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The [datasheet](doc/datasheet.md) gives the main curves.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -151,4 +151,4 @@ The tests, which build the state machine, the Verilog-A model and the layout, ru
 
     make test
 
-`.ci/run` installs what is missing, runs both steps and prints its CPU time, which must stay under 120 minutes so that CI also finishes on a machine with two cores. The run above used 116.9 minutes, so new benches need room made first; the design notes (Benches, CI time) give each bench's share. The runs outside CI are make targets, each recorded with its results in the design notes or below: `make crossings`, `make reenable`, `make working-amplitude`, `make crystal-loss`, `make amplitude-steps`, `make trip-200`, `make threshold-graze`, `make trip-crossings` and `make duty-codes`. `make flow` runs the state machine through the stock flow alone, and `make datasheet-runs` and `make datasheet-plots` remake the datasheet's curves.
+`.ci/run` installs what is missing, runs both steps and prints its CPU time, which must stay under 120 minutes so that CI also finishes on a machine with two cores. The run above used 116.9 minutes, but a second clean-clone run of commit d02bf6f (only a bench comment and documents changed) used 132.2 minutes, with every bench 7 to 26% slower on the same machine, so CI's CPU time is not yet safely under 120 minutes. The design notes (Benches, CI time) give each bench's share in both runs. The runs outside CI are make targets, each recorded with its results in the design notes or below: `make crossings`, `make reenable`, `make working-amplitude`, `make crystal-loss`, `make amplitude-steps`, `make trip-200`, `make threshold-graze`, `make trip-crossings` and `make duty-codes`. `make flow` runs the state machine through the stock flow alone, and `make datasheet-runs` and `make datasheet-plots` remake the datasheet's curves.
