@@ -110,11 +110,8 @@ let nbias_mv = nbias_mean * 1000
 print clk_freq_hz power_nw vdda_nw vddl_nw vddh_nw im_early_na im_late_na growth_pct
 print xi_mean_mv xi_peak_mv xi_shift_mv xo_mean_mv xo_swing_mv drive_nw nbias_mv
 
-* CLK duty over the last 50 whole periods (all of them if periods is set below 50)
+* CLK duty over the last 50 whole periods
 let n_duty = 50
-if periods < 50
-  let n_duty = periods
-end
 let n_start = periods + 1 - n_duty
 let clk_half = 0.5 * vh
 meas tran clk_start when v(clk)=v(ref90) td=1m rise=$&n_start

@@ -43,7 +43,7 @@ proc fit::spice {name body} {
         set status [catch {exec ngspice -b $name.sp -o $name.log >& $name.out} message]
         cd $here
         if {![file exists $log]} {
-            if {$entry ne ""} {file delete $entry.lock}
+            release $entry
             fail "$name: ngspice did not run: $message"
         }
     } else {
@@ -57,12 +57,12 @@ proc fit::spice {name body} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error: measure|failed!} $line]} continue
         if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such command|unable to open|undefined parameter} $line]} {
-            if {$entry ne ""} {file delete $entry.lock}
+            release $entry
             fail "$name: $line (see [file join $dir $name.log])"
         }
     }
     if {$status} {
-        if {$entry ne ""} {file delete $entry.lock}
+        release $entry
         fail "$name: ngspice stopped: $message (see $log)"
     }
     if {$entry ne "" && ![file exists $entry.log]} {
@@ -72,7 +72,7 @@ proc fit::spice {name body} {
         close $channel
         file copy -force $log $entry.tmp
         file rename -force $entry.tmp $entry.log
-        file delete $entry.lock
+        release $entry
     }
     return $text
 }
@@ -104,13 +104,15 @@ proc fit::shared_entry {name body} {
     }
     set folder [file join [file dirname [file dirname [file dirname $dir]]] fits]
     file mkdir $folder
-    set key [file join $folder $name.[pid].key]
-    set channel [open $key {WRONLY CREAT TRUNC}]
-    puts -nonewline $channel $text
-    close $channel
-    set hash [lindex [exec sha256sum $key] 0]
-    file delete $key
+    set hash [lindex [exec sha256sum << $text] 0]
     return [file join $folder $name-$hash]
+}
+
+# Gives up this bench's claim on a shared deck, if it holds one
+proc fit::release {entry} {
+    if {$entry ne ""} {
+        file delete $entry.lock
+    }
 }
 
 # Copies a finished log of the same deck into the bench's folder and returns 1, or claims
