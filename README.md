@@ -151,4 +151,4 @@ The tests, which build the state machine, the Verilog-A model and the layout, ru
 
     make test
 
-`.ci/run` installs what is missing, runs both steps and prints its CPU time, which must stay under 120 minutes so that CI also finishes on a machine with two cores. The run above used 116.9 minutes, but a second clean-clone run of commit d02bf6f (only a bench comment and documents changed) used 132.2 minutes, with every bench 7 to 26% slower on the same machine, so CI's CPU time is not yet safely under 120 minutes. The design notes (Benches, CI time) give each bench's share in both runs. The runs outside CI are make targets, each recorded with its results in the design notes or below: `make crossings`, `make reenable`, `make working-amplitude`, `make crystal-loss`, `make amplitude-steps`, `make trip-200`, `make threshold-graze`, `make trip-crossings` and `make duty-codes`. `make flow` runs the state machine through the stock flow alone, and `make datasheet-runs` and `make datasheet-plots` remake the datasheet's curves.
+`.ci/run` installs what is missing, runs both steps and prints its CPU time, which must stay under 120 minutes so that CI also finishes on a machine with two cores. The run above used 116.9 minutes, but a second clean-clone run of commit d02bf6f (only a bench comment and documents changed) used 132.2 minutes, with every bench 7 to 26% slower on the same machine, and a third, of commit 5cb4b75 (two small simplifications with the same figures), used 105.5 minutes, so CI's CPU time is not yet safely under 120 minutes. The design notes (Benches, CI time) give each bench's share in both runs. The runs outside CI are make targets, each recorded with its results in the design notes or below: `make crossings`, `make reenable`, `make working-amplitude`, `make crystal-loss`, `make amplitude-steps`, `make trip-200`, `make threshold-graze`, `make trip-crossings` and `make duty-codes`. `make flow` runs the state machine through the stock flow alone, and `make datasheet-runs` and `make datasheet-plots` remake the datasheet's curves.
