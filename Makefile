@@ -87,7 +87,7 @@ clean:
 # Comparator runs outside CI (results in the design notes, Comparators)
 REVIEW_RUNS := runs/outside.toml
 
-.PHONY: amplitude-steps trip-200 threshold-graze trip-crossings duty-codes
+.PHONY: amplitude-steps trip-200 threshold-graze trip-crossings duty-codes scaled-loop
 
 # trip points against XI's true mean, amplifier and crystal, about 20 minutes a corner
 amplitude-steps:
@@ -110,6 +110,12 @@ trip-crossings:
 	$(SIGNOFF) sim signoff/buntick.toml trip --schematic --samples 0 -j 1 --corner slow_cold --at vdd=0.6 --at vddh=1.32 --out build/signoff/trip_cross_1
 	$(SIGNOFF) sim signoff/buntick.toml trip --schematic --samples 0 -j 1 --corner slow_cold --at vddh=1.32 --out build/signoff/trip_cross_2
 	$(SIGNOFF) sim signoff/buntick.toml trip --schematic --samples 0 -j 1 --corner fast_hot --at vdd=0.5 --at vddh=1.08 --out build/signoff/trip_cross_3
+
+# the duty-cycled loop on transistors with a crystal scaled to Lm/20, about two and a half
+# hours a corner (outside CI); the script reads each raw file
+scaled-loop: rtl layout
+	$(SIGNOFF) sim runs/outside.toml scaled_loop --corner typical,slow_cold -j 2 --out build/signoff/scaled_loop
+	for raw in build/signoff/scaled_loop/*/scaled_loop.raw; do echo "== $$raw"; tclsh runs/scaled_loop.tcl $$raw; done
 
 # Datasheet curves (outside CI): the sweeps and their CSV files, then the plots
 .PHONY: datasheet-runs datasheet-plots
