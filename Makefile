@@ -113,7 +113,7 @@ trip-crossings:
 
 # the duty-cycled loop on transistors with a crystal scaled to Lm/20, about two and a half
 # hours a corner (outside CI); the script reads each raw file
-scaled-loop: rtl layout
+scaled-loop: rtl model layout
 	$(SIGNOFF) sim runs/outside.toml scaled_loop --corner typical,slow_cold -j 2 --out build/signoff/scaled_loop
 	for raw in build/signoff/scaled_loop/*/scaled_loop.raw; do echo "== $$raw"; tclsh runs/scaled_loop.tcl $$raw; done
 

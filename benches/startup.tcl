@@ -4,6 +4,10 @@ lappend auto_path [file join [pwd] tcl]
 package require measure
 source [file join [pwd] model fit.tcl]
 
+# The sign-off run ends at the first CLK edge. With the argument envelope it runs on to
+# the working amplitude for the datasheet's start-up curve (outside CI).
+set envelope [expr {$argc > 0 && [lindex $argv 0] eq "envelope"}]
+
 set model [fit::small_signal]
 set model [fit::large_signal $model]
 set model [fit::xi_load $model]
@@ -15,7 +19,6 @@ fit::report $model
 # 1 s and ran 1.7 times faster.
 set length 2.5
 set settings {10u 1u reltol=1e-3}
-puts "simulated_s = $length"
 puts "max_step_us = 1"
 puts "integration_loss_kohm = [format %.3g [fit::integration_loss startup_loss $settings]]"
 
@@ -29,6 +32,23 @@ afirst first_data clk first_clear first_clear first_q first_qb first_latch
 afirst_out \[first_q\] \[first_v\] unit_dac"
 set saved "v(xi) v(first_v) v(envelope)"
 set imot [fit::start_current startup_trial $model 1e-3 $settings 0 $extra $saved]
+
+if {!$envelope} {
+    # past the start amplitude's window, which ends at 130 us
+    set deck "[fit::crystal_deck $model $imot $length $settings 0 $extra $saved {v(first_v) > 0.5 when time > 0.2m}]
+meas tran first_edge_s when v(first_v)=0.5 rise=1
+print first_edge_s
+.endc
+"
+    set figures [fit::figures [fit::spice startup $deck] {start_mv first_edge_s}]
+    foreach name {start_mv first_edge_s} {
+        puts "$name = [dict get $figures $name]"
+    }
+    puts "simulated_s = [dict get $figures first_edge_s]"
+    exit 0
+}
+
+puts "simulated_s = $length"
 
 set deck "[fit::crystal_deck $model $imot $length $settings 0 $extra $saved]
 meas tran first_edge_s when v(first_v)=0.5 rise=1

@@ -812,8 +812,9 @@ proc fit::working_amplitude {model} {
 
 # Crystal, model, stand-ins and logic up to the transient, with XI's start amplitude
 # printed as start_mv. The caller adds its measurements and .endc. Mode is the MODE
-# source's value, extra goes in after the logic, and saved lists the vectors to keep.
-proc fit::crystal_deck {model imot length settings mode extra saved} {
+# source's value, extra goes in after the logic, saved lists the vectors to keep, and
+# stop, where given, is a condition that ends the transient before its length.
+proc fit::crystal_deck {model imot length settings mode extra saved {stop {}}} {
     variable root
     return "
 .include [file join $root benches crystal.sp]
@@ -830,6 +831,7 @@ $extra
 .control
 set num_threads=1
 save $saved
+[expr {$stop eq "" ? "" : "stop when $stop"}]
 tran [lindex $settings 0] $length 0 [lindex $settings 1]
 meas tran start_high max v(xi) from=10u to=130u
 meas tran start_low min v(xi) from=10u to=130u

@@ -35,7 +35,7 @@ run() {
             sweep clock_duty signoff/buntick.toml clock_duty --samples 0 --corner $corners \
                 --at amplitude=$amplitudes -j 2 ;;
         startup)
-            sweep startup signoff/buntick.toml startup --corner $corners -j 2 ;;
+            sweep startup_envelope runs/outside.toml startup_envelope --corner $corners -j 2 ;;
         duty_cycled)
             sweep duty_cycled signoff/buntick.toml duty_cycled --corner typical ;;
         trip)

@@ -164,7 +164,7 @@ proc startup {} {
     set rows {}
     set marks {}
     foreach corner $corners {
-        set run [run_folder startup $corner]
+        set run [run_folder startup_envelope $corner]
         set values [figures [file join $run command.log] {start_mv first_edge_s working_mv ninety_s}]
         lappend marks [list $corner {*}[lmap name {start_mv first_edge_s working_mv ninety_s} {
             number [dict get $values $name]
@@ -177,9 +177,9 @@ proc startup {} {
             lappend rows [list $corner [format %.6g $time] [format %.5g $value]]
         }
     }
-    set source "model fitted to [netlist startup]"
-    write_csv startup.csv [header startup $corners $source] {corner time_s envelope_mv} $rows
-    write_csv startup_marks.csv [header startup $corners $source] \
+    set source "model fitted to [netlist startup_envelope]"
+    write_csv startup.csv [header startup_envelope $corners $source] {corner time_s envelope_mv} $rows
+    write_csv startup_marks.csv [header startup_envelope $corners $source] \
         {corner start_mv first_edge_s working_mv ninety_s} $marks
 }
 
