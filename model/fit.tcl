@@ -812,9 +812,10 @@ proc fit::working_amplitude {model} {
 
 # Crystal, model, stand-ins and logic up to the transient, with XI's start amplitude
 # printed as start_mv. The caller adds its measurements and .endc. Mode is the MODE
-# source's value, extra goes in after the logic, saved lists the vectors to keep, and
-# stop, where given, is a condition that ends the transient before its length.
-proc fit::crystal_deck {model imot length settings mode extra saved {stop {}}} {
+# source's value, extra goes in after the logic, saved lists the vectors to keep,
+# stop, where given, is a condition that ends the transient before its length, and
+# scale divides the crystal's Lm and multiplies its Cm.
+proc fit::crystal_deck {model imot length settings mode extra saved {stop {}} {scale 1}} {
     variable root
     return "
 .include [file join $root benches crystal.sp]
@@ -822,7 +823,7 @@ vdda vdda 0 {vdd}
 vddh vddh 0 {vddh}
 vreset reset_n 0 pwl(0 0 10u 0 10.1u {vddh})
 vmode mode 0 $mode
-xq xi xo 0 crystal imot=[format %.6g $imot]
+xq xi xo 0 crystal imot=[format %.6g $imot] scale=$scale
 [amplifier_card $model]
 [stand_ins $model]
 [logic_card build/rtl/duty_cycle_fsm.vvp]
@@ -843,9 +844,9 @@ print start_mv
 # Motional current that starts XI at an amplitude. The estimate from the pins'
 # capacitances misses the amplifier's own gain to XO, so a 0.2 ms run of the same
 # deck scales it.
-proc fit::start_current {name model amplitude settings mode extra saved} {
+proc fit::start_current {name model amplitude settings mode extra saved {scale 1}} {
     set imot [motional_current $model $amplitude]
-    set deck "[crystal_deck $model $imot 0.2m $settings $mode $extra $saved]\n.endc"
+    set deck "[crystal_deck $model $imot 0.2m $settings $mode $extra $saved {} $scale]\n.endc"
     set trial [figures [spice $name $deck] start_mv]
     return [expr {$imot * 1000 * $amplitude / [dict get $trial start_mv]}]
 }

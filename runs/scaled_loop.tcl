@@ -194,3 +194,27 @@ foreach state {on_idle on_measure off_idle off_measure} {
     }
     puts $line
 }
+
+# VDDA and the whole macro over whole OFF and ON periods on the scaled crystal, against
+# continuous mode in the millisecond before MODE rises. This ratio holds for the scaled
+# crystal only: the state machine's fixed counts do not scale with it.
+if {[llength $on_starts] >= 2} {
+    set from [lindex $on_starts 0]
+    set to [lindex $on_starts end]
+    set continuous_a [expr {-[measure::average $raw i(vdda) 2e-3 $mode_rise]}]
+    set cycled_a [expr {-[measure::average $raw i(vdda) $from $to]}]
+    set macro 0.0
+    set macro_continuous 0.0
+    foreach name $supplies voltage [list $va $va $vh] {
+        set macro [expr {$macro - $voltage * [measure::average $raw i($name) $from $to]}]
+        set macro_continuous [expr {$macro_continuous - $voltage * [measure::average $raw i($name) 2e-3 $mode_rise]}]
+    }
+    puts [format "whole_periods = %d from %.4f to %.4f ms" [expr {[llength $on_starts] - 1}] [expr {1e3 * $from}] [expr {1e3 * $to}]]
+    puts [format "vdda_continuous_na = %.4g" [expr {1e9 * $continuous_a}]]
+    puts [format "vdda_duty_cycled_na = %.4g" [expr {1e9 * $cycled_a}]]
+    puts [format "power_ratio_pct = %.4g (scaled crystal)" [expr {100 * $cycled_a / $continuous_a}]]
+    puts [format "macro_continuous_nw = %.4g" [expr {1e9 * $macro_continuous}]]
+    puts [format "macro_duty_cycled_nw = %.4g (scaled crystal)" [expr {1e9 * $macro}]]
+} else {
+    puts "scaled_loop: fewer than two ON starts, no whole period for the power ratio"
+}
