@@ -105,8 +105,11 @@ xskk3 kk2 NBIAS kk3 VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2
 xskk4 kk3 NBIAS kk4 VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 xskk5 kk4 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 
-* SN bypass, 10 pF
-xcsn SN VSS cap_cmim w=82u l=82u
+* SN bypass, 31 pF (7 by 4 units)
+* SN's swing turns part of the NMOS transconductance into a quadrature current,
+* which makes XO look like a larger capacitance only while EN is high and so pulls
+* the crystal. At 10 pF this alone moved the clock by 5 to 8 ppm over the corners.
+xcsn SN VSS cap_cmim w=144.64u l=144.64u
 
 * NMOS gate coupling from XI, 2 pF against about 0.5 pF of gate
 xcng XI NG cap_cmim w=36.5u l=36.5u
@@ -139,7 +142,9 @@ xrf5 XI rf_g rf_4 VSS sg13_lv_nmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 
 * NG bias from NBIAS, tracking pseudo-resistor
 * xrg sits at the VGS of the diode xrgd, which carries 0.33 nA from the xrfp mirror,
-* so it is about 0.1 GOhm at every corner (0.25 ms with NG's 2.5 pF). A device at
+* so it tracks over the corners. It is 100 um long, about 0.6 GOhm (1.6 ms with NG's
+* 2.5 pF), because the high-pass it forms with xcng leads the NMOS drive in phase and
+* pulls the crystal with EN high, by 0.6 ppm at fast_hot at l = 3 um. A device at
 * VGS = 0 was a TOhm at slow_cold, so NG kept for tens of milliseconds whatever NBIAS
 * was when SETTLE fell, and the sinks sat at under one UT. xrgk1-3 take the diode's
 * current back out of NBIAS as a diode of their own beside the reference.
@@ -148,9 +153,22 @@ xrgd rg_g rg_g NBIAS VSS sg13_lv_nmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2
 xrgk1 NBIAS NBIAS rgk1 VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 xrgk2 rgk1 NBIAS rgk2 VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 xrgk3 rgk2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
-xrg NG rg_g NBIAS VSS sg13_lv_nmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
+xrg NG rg_g NBIAS VSS sg13_lv_nmos w=0.5u l=100u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 
 * SETTLE switches across both pseudo-resistors
+* xswg is thick oxide because a thin one leaks into NG at fast_hot, which lowers
+* the pseudo-resistor's effective value (see xrg).
 xswf XO SETTLE XI VSS sg13_lv_nmos w=0.3u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xswg NG SETTLE NBIAS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xswg NG SETTLE NBIAS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+* pulling compensation, one MOS capacitor per leg unit on XO, gate on the leg's enable
+* A running amplifier makes the crystal see less capacitance than a stopped one
+* (its transconductance across the 1.5 pF shunt), so the clock ran 7 to 10 ppm fast
+* with EN high. With the leg enabled, each thick-oxide channel is inverted to XO and
+* adds about 120 fF there; with it off only overlap and junction remain, which are
+* there in both states. 4.5 by 6 um per unit centres the offset at code 011 over
+* the corners. Thick oxide, because a thin gate at VDDH leaked into XO and cut gm.
+xcc0 XO leg0 XO VSS sg13_hv_nmos w=4.5u l=6u as=2.4p ad=2.4p ps=10.1u pd=10.1u
+xcc1 XO leg1 XO VSS sg13_hv_nmos w=9u l=6u as=4.8p ad=4.8p ps=19.1u pd=19.1u
+xcc2 XO leg2 XO VSS sg13_hv_nmos w=18u l=6u as=9.5p ad=9.5p ps=37.1u pd=37.1u
 .ends amp_core

@@ -22,13 +22,18 @@ array set size {
     logic_n      {hv_nmos 0.3 0.45}
     rf_p         {lv_pmos 0.5 3}
     rf_n         {lv_nmos 0.5 3}
+    rg           {lv_nmos 0.5 100}
     settle       {lv_nmos 0.3 0.5}
+    settle_hv    {hv_nmos 0.3 0.45}
+    pull_0       {hv_nmos 4.5 6}
+    pull_1       {hv_nmos 9 6}
+    pull_2       {hv_nmos 18 6}
 }
 
 # MIM capacitors (unit w l, columns, rows); a unit stays under the
 # 30 um slot limit of Metal5, so the larger ones are arrays
 array set mim {
-    csn {27.335 27.335 3 3}
+    csn {27.335 27.335 4 7}
     cng {18.25 18.25 2 2}
     cnb {18.3 18.3 1 1}
     crf {18 18 1 1}
@@ -101,9 +106,14 @@ set rows {
         xrf4 rf_n rf_4 rf_g rf_3
         xrf5 rf_n XI rf_g rf_4
         xswf settle XO SETTLE XI
-        xswg settle NG SETTLE NBIAS
         xrgd rf_n rg_g rg_g NBIAS
-        xrg rf_n NG rg_g NBIAS
+        xrg rg NG rg_g NBIAS
+    }
+    thick_n none 0 {
+        xswg settle_hv NG SETTLE NBIAS
+        xcc0 pull_0 XO leg0 XO
+        xcc1 pull_1 XO leg1 XO
+        xcc2 pull_2 XO leg2 XO
     }
 }
 
@@ -464,7 +474,7 @@ foreach {name role top bottom} $caps {
     # The generator joins the units of a column only, so the top strap runs
     # across every column and a Metal5 strip below it joins the bottom plates.
     set base [expr {$y + ($rows_count > 1 ? 0.3 : 0)}]
-    set top_y [expr {$base + ($l + 1.2) / 2.0 + (($rows_count - 1) / 2) * ($l + 1.8)}]
+    set top_y [snap [expr {$base + ($l + 1.2) / 2.0 + (($rows_count - 1) / 2) * ($l + 1.8)}]]
     set bottom_y [expr {$base + 3.0}]
     wire metal6 [expr {$trunk_x($top) - 0.82}] $top_y [expr {$cap_left + $width - 1.0}] $top_y 1.64
     via via5 $trunk_x($top) $top_y 0.62
