@@ -258,7 +258,6 @@ let det = z11 * z22 - z12 * z21
         fail "the feedback pseudo-resistor reads [expr {1 / $gfb}] Ohm, not positive"
     }
     set gm [expr {[dict get $f y21_re_high] + $gfb}]
-    set gm_low [expr {[dict get $f y21_re_low] + $gfb}]
     set model [dict create \
         gm $gm \
         gout [expr {max(0.0, [dict get $f y22_re_high] - $gfb)}] \
@@ -269,13 +268,64 @@ let det = z11 * z22 - z12 * z21
         cfb $cfb \
         vq [dict get $f vq_xi] \
         vq_xo [dict get $f vq_xo] \
-        keep [expr {min(1.0, max(0.0, $gm_low / $gm))}] \
         vdda $::env(SIGNOFF_VDD) \
         vddh $::env(SIGNOFF_VDDH)]
     if {$gm <= 0} {
         fail "the transconductance reads $gm S at code $fit::code"
     }
+    dict set model keep [off_keep $model $f]
     return $model
+}
+
+# EN low: the share of drive that gives the model the transistors' loss
+# The keeper keeps about 2% of gm but a third of the output conductance, and
+# one share scales both in the model, so gm_low/gm left the model 1.6 to 3.3 kOhm
+# short of the transistors' EN-low loss. The share is solved for that loss instead,
+# on the crystal's pin and shunt capacitances.
+proc fit::off_keep {model f} {
+    variable omega
+    set b1 [expr {$omega * 6e-12}]
+    set b0 [expr {$omega * 1.5e-12}]
+    set transistors [off_loss \
+        [list [dict get $f y11_re_low] [expr {[dict get $f y11_im_low] + $b1 + $b0}]] \
+        [list [dict get $f y12_re_low] [expr {[dict get $f y12_im_low] - $b0}]] \
+        [list [dict get $f y21_re_low] [expr {[dict get $f y21_im_low] - $b0}]] \
+        [list [dict get $f y22_re_low] [expr {[dict get $f y22_im_low] + $b1 + $b0}]]]
+
+    set low 0.0
+    set high 1.0
+    if {[model_off_loss $model $low] < $transistors} {
+        return $low
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[model_off_loss $model $middle] > $transistors} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Real part of the impedance between XI and XO from nodal admittances
+proc fit::off_loss {y11 y12 y21 y22} {
+    set det [complex_sub [complex_mul $y11 $y22] [complex_mul $y12 $y21]]
+    set sum [complex_add [complex_add $y11 $y22] [complex_add $y12 $y21]]
+    return [lindex [complex_div $sum $det] 0]
+}
+
+proc fit::model_off_loss {model keep} {
+    variable omega
+    set gfb [expr {1.0 / [dict get $model rfb]}]
+    set b1 [expr {$omega * (6e-12 + [dict get $model cin])}]
+    set b2 [expr {$omega * (6e-12 + [dict get $model cout])}]
+    set b0 [expr {$omega * (1.5e-12 + [dict get $model cfb])}]
+    return [off_loss \
+        [list [expr {[dict get $model gin] + $gfb}] [expr {$b1 + $b0}]] \
+        [list [expr {-$gfb}] [expr {-$b0}]] \
+        [list [expr {$keep * [dict get $model gm] - $gfb}] [expr {-$b0}]] \
+        [list [expr {$keep * [dict get $model gout] + $gfb}] [expr {$b2 + $b0}]]]
 }
 
 # Fundamental of a tanh transconductance's output current over its input amplitude
