@@ -28,6 +28,35 @@ Failures met while building buntick, each with its cause and the fix that went i
 
 **The working amplitude is set by rectification.** The runs of `make working-amplitude` (2026-12-23, amp_core extracted) agree with the reading of the first circuit. From 500 nA of motional current at slow_cold, XI's mean sat 222 mV above its DC point, XO swung below VSS and the VDDA current had fallen from 11 to 3.2 nA. The PMOS gain devices conduct more on XI's low half cycle, and the feedback pseudo-resistor lets XI's mean rise until the average current balances, so the amplifier's drive falls with amplitude long before the sinks limit it. The crystal settles at 276, 401 and 479 nA (143, 207 and 243 mV on XI) at slow_cold, typical and fast_hot, at 1.2 to 3.5 nW of drive.
 
+**The clock moved with EN.** With the amplifier on, the crystal saw a reactance about 30 kOhm larger in magnitude than with it off, so the clock ran 10.4, 11.3 and 17.0 ppm faster with EN high (typical, slow_cold, fast_hot, pulling bench, commit 98cad13, amp_core extracted). In duty-cycled mode that offset is weighted by the ON share, so it moves with temperature, crystal and code. Splitting the amplifier's admittance matrix into its parts showed that the pins' own capacitances hardly move with EN (under 0.6 ppm together). The offset comes from the transconductance alone, in two halves of about equal size at typical:
+
+- Its real part acts across the crystal's 1.5 pF shunt and raises the reactance's magnitude by roughly gm² C0 C1 C2 / (w³ S³), with S = C1 C2 + C0 (C1 + C2). That is 5.2 to 7.5 ppm over the corners and cannot be designed out at a given gm.
+- A quadrature part of 300 to 535 fF, which made XO look larger only while EN was high. SN's swing on its 10 pF bypass degenerates the NMOS gain devices (a lead of gm_n / (w C_SN)), and the high-pass that NG's pseudo-resistor forms with the 2 pF coupling capacitor leads the NMOS drive further, 25 mrad at typical and 59 mrad at fast_hot with xrg 3 um long.
+
+We took the second part down first. SN's bypass is now 31 pF, xrg is 100 um long (about 0.65 GOhm at typical from the measured lead, a 1.6 ms time constant on NG), and NG's SETTLE switch is thick oxide, because the thin one leaked into NG at fast_hot. That left 6.9, 8.1 and 10.4 ppm (schematic). The rest is cancelled by a capacitance on XO that each leg's enable switches in with the leg: a thick-oxide NMOS per leg unit (4.5 by 6 um, 1, 2 and 4 of them) with its source and drain on XO and its gate on the leg's enable. With the leg on, its channel is inverted and adds about 120 fF to XO. With it off only overlap and junction capacitance remain, which XO carries in both states. A capacitance cannot follow gm², so the residue spreads over the corners by about 3 ppm, and the sizes centre it at code 011.
+
+Three forms were tried before this one:
+
+| Try | Result, typical / slow_cold / fast_hot | Why it was dropped |
+|---|---|---|
+| SN bypass 20 pF, xrg 12 um long, no compensation | 8.4 / 9.7 / 13.3 ppm | the transconductance's real part is left |
+| Thin-oxide MOS capacitors, gates on the leg enables | -1.4 / 0.3 / 0.1 ppm | gate current from VDDH into XO cut gm by a quarter at fast_hot (rneg -107 kOhm) |
+| A switched MIM on XO | best ±2.1 ppm by calculation | the MIM is 10% smaller at fast_hot, where the offset is largest |
+
+The pulling bench runs the whole macro's AC at 32.768 kHz with the crystal's shunt and pin capacitances and no motional branch, with each state's operating point after 20 ms of transient settling (a run with 80 ms gave the same figures). The frequency offset is -X w Cm / 2 with Cm = 3.5 fF, so one ppm is 2.78 kOhm of reactance. The figures below come from `signoff sim signoff/buntick.toml pulling --corner CORNER` at commit 69a5004 (amp_core extracted, other blocks schematic). Only the code-011 offset has a row (en_pulling, at most 2 ppm in magnitude). The compensation follows the leg code linearly while the inherent part grows with gm², so code 111 is left several ppm fast.
+
+| | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| EN offset, code 011 (row) | -1.46 ppm | -0.23 ppm | +1.24 ppm |
+| EN offset, code 001 | -1.71 ppm | -1.42 ppm | -1.22 ppm |
+| EN offset, code 111 | +10.1 ppm | +14.2 ppm | +20.2 ppm |
+| Loss with EN low (off_rneg) | 2.15 kOhm | 2.63 kOhm | 4.62 kOhm |
+| Pushing by VDDA, code 011 | +10.2 ppm/V | +13.1 ppm/V | +9.0 ppm/V |
+| Pushing by VDDH, code 011 | -3.0 ppm/V | -3.1 ppm/V | -3.2 ppm/V |
+| Negative resistance, code 011 (rneg deck in the model bench) | -142.4 kOhm | -151.7 kOhm | -158.0 kOhm |
+
+The EN-low loss fell from 4.6, 4.4 and 14.1 kOhm, mostly because the thick-oxide NG switch no longer leaks at fast_hot. The pushing figures are not gated: the specification gives no limit, and a board's supplies hold still on the time scale of the ON and OFF intervals. The larger SN bypass and the longer xrg took amp_core from 40,100 to 92,900 um² (the 31 pF array is 4 by 7 units). The offset is a small-signal figure, and at the thresholds' amplitude the transconductance and so the inherent part are smaller (below).
+
 ## Benches
 
 **Integration adds loss to the crystal.** An earlier note said that benches with the crystal run with trapezoidal integration because Gear damps the crystal. The oscillator bench runs Gear, because trapezoidal integration rings on the buffer's high-impedance nodes and stops with "timestep too small". The crystal_loss deck (`make crystal-loss`, bare crystal from 80 nA, decay between the first and the last millisecond of 10 ms) measures what the integration adds to the 30 kOhm ESR: 6.0 kOhm for Gear at a 0.1 us step, 0.72 kOhm at 0.05 us, 0.14 kOhm at 0.03 us and 0.02 kOhm at 0.02 us, and nothing measurable for trapezoidal at 0.1 us (runs of 2026-12-23). The loss falls with about the cube of the step. The oscillator bench keeps Gear at 0.1 us to stay within CI's time, so its growth figure is pessimistic by a fifth of the ESR. Runs that look for the working amplitude use 0.05 us.
@@ -221,11 +250,13 @@ amp_core is drawn by `layout/amp_core.tcl` from the kit's Magic device generator
 
 **Gate contact too close to the drain on narrow devices.** At the generator's default gate contact offset (0.22 um) the gate contact's Metal1 comes within 0.16 um of the drain's on 0.15 and 0.3 um wide devices (M1.b), and on the 0.3 by 0.13 um sink switches its Metal2 within 0.12 um of the drain pad (M2.b). The script passes a larger `gate_to_polycont` for those sizes (0.25 to 0.35 um).
 
-**MIM units.** One MIM may not exceed 5625 um² (MIM.g), and a Metal5 plate wider than 30 um needs slots. The 10 pF SN capacitor is a 3 by 3 array of 27.335 um units and the NG coupling capacitor a 2 by 2 array, which LVS merges back into the schematic's single devices. The generator joins the units of each column only, so the top-plate strap crosses every column and a Metal5 strip joins the bottom plates. A strap through the gap between unit rows made TopMetal1 notches (TM1.b, MIM.e), so it runs through the middle of a unit row.
+**MIM units.** One MIM may not exceed 5625 um² (MIM.g), and a Metal5 plate wider than 30 um needs slots. The 31 pF SN capacitor is a 4 by 7 array of 27.335 um units and the NG coupling capacitor a 2 by 2 array, which LVS merges back into the schematic's single devices. The generator joins the units of each column only, so the top-plate strap crosses every column and a Metal5 strip joins the bottom plates. A strap through the gap between unit rows made TopMetal1 notches (TM1.b, MIM.e), so it runs through the middle of a unit row.
+
+**Strap off the grid.** With seven unit rows the SN array's top-plate strap fell on a centre line off the 5 nm grid, and snapping its two edges apart left it 1.635 um wide against TM1.a's 1.64 um. The strap's centre is now snapped before the edges are drawn.
 
 **Enable logic coupled into XI.** In the first floorplan the XI gate track of the PMOS row ran beside the leg0_b track, which put 9.9 fF from leg0_b onto XI. The tracks in each channel are now ordered analog, supply, logic, and the XI and XO trunks are the ones nearest the rows, which leaves 0.15 fF.
 
-**Extracted figures.** The layout passes DRC with zero errors and matches the schematic in LVS. XI carries 66 fF of wiring, XO 76 fF and NG 77 fF (5 fF of it from XI to XO), where the schematic had estimated 20, 20 and 10 fF. The whole cell has 1.18 pF of wiring capacitance. The legs bench reads 10.5, 10.1 and 14.1 nA at code 011 (typical, slow_cold, fast_hot), and the rneg bench with amp_core extracted reads -152, -164 and -139 kOhm against the -75 kOhm row.
+**Extracted figures.** The layout passes DRC with zero errors and matches the schematic in LVS. XI carries 66 fF of wiring, XO 76 fF and NG 77 fF (5 fF of it from XI to XO), where the schematic had estimated 20, 20 and 10 fF. The whole cell has 1.18 pF of wiring capacitance. The legs bench reads 10.5, 10.1 and 14.1 nA at code 011 (typical, slow_cold, fast_hot), and the rneg bench with amp_core extracted reads -152, -164 and -139 kOhm against the -75 kOhm row. With the pulling compensation (commit 69a5004) the cell has 1.87 pF of wiring, the legs bench reads 10.49 nA at typical (`signoff run signoff/amp_core.toml`: 10.15 to 14.16 nA over the corners) and 1.93% with EN low, and the rneg bench reads -142.4 kOhm at typical. The compensation capacitors and NG's settle switch sit in a thick-oxide row of their own, so that no row mixes thin and thick oxide.
 
 ## Model
 
@@ -250,5 +281,7 @@ The model benches (`model`, `startup`, `duty_cycled`) fit `model/amp_core.va` an
 **The checker's summary was not found.** The first logic bench runs showed no `failures` line although the checker had run, because the script read ngspice's standard output while Icarus writes into ngspice's own log. The bench now reads the log. The checker also flushes its output after the lines it prints, because nothing flushes Icarus's output when ngspice ends; whether lines are lost without the flush was not tried.
 
 **The logic bench lost its model when the stand-ins grew.** When the comparator stand-ins began to take the enable shifts (`lo_shift_mv`, `hi_shift_mv`), the logic bench, whose model values are typed in from the duty_cycled fit rather than fitted, still held the older set, and the clean-clone CI run of commit dd68f09 stopped it with "key lo_shift_mv not known in dictionary". Its on_length_eighth fault then could not be judged, since the bench failed without the fault too. The typed-in set now holds every key that the stand-ins read, with the values of that run's duty_cycled fit at typical, and the bench runs again (0 failures, 87 periods in 1 s of the scaled crystal).
+
+**EN-low loss.** The model scales its transconductance and its output conductance by one share, `keep`, with EN low. Taken as gm_low/gm (about 2%) it left the model 1.6, 1.4 and 3.3 kOhm short of the transistors' EN-low loss (typical, slow_cold, fast_hot), because the keeper keeps about a third of the output conductance. `fit::off_keep` now solves for the share that gives the transistors' EN-low loss on the crystal's pin and shunt capacitances, which puts keep at 1.7 to 1.8%. The model bench prints both losses in the rneg deck's loads (`signoff sim signoff/buntick.toml model`, commit 3de1e47, amp_core extracted): 1.22 against 2.15 kOhm at typical, 1.84 against 2.64 at slow_cold and 3.44 against 4.62 at fast_hot, within the 2 kOhm of its row (model_off_loss). The rest is the comparators' and the buffer's conductance on XI, which the model's load leaves out, as it does with EN high.
 
 **Fits made once per run.** The startup and duty_cycled benches both fit the large-signal transconductance (43 s) and the clock buffer (67 s) at typical, and the model, startup and duty_cycled benches all fit the small-signal model. `fit::spice` now names each deck by a hash of its text, the corner's header and the netlist without its comment lines, and keeps its log in the sign-off run's output folder. A bench that needs the same deck takes that log, or waits while another bench runs it, and notes where the log came from beside its own deck (`NAME.from`). A run of startup, duty_cycled and model at typical gave the same figures as the CI run before the change (power ratio 29.79%, first edge 85.95 ms, model error 2.95%). The folder lies inside the run's output, which each run empties, so nothing carries over from an earlier run.
