@@ -20,7 +20,7 @@ fit::report $model
 # Trapezoidal steps of at most 1 us (30 a period), reltol 1e-3: Gear at 0.1 us would
 # add 6 kOhm. Against reltol 1e-4 the duty-cycled run moved its EN edges by 0.3% in
 # 1 s and ran 1.7 times faster.
-set length 3.2
+set length 3.4
 set settings {10u 1u reltol=1e-3}
 puts "simulated_s = $length"
 puts "max_step_us = 1"
