@@ -42,8 +42,9 @@ cw_clk clk 0 10f
 .option method=gear abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
-save v(xi) v(en) i(v.xq.vkick)
+save v(xi) v(xo) v(en) i(v.xq.vkick)
 tran 0.1u 9m
+write reenable_periods.raw v(xi) v(xo) v(en) i(v.xq.vkick)
 
 * Rising zero crossings of the motional current, each interpolated between its two
 * time points. meas would round each time to 1 ns, which is 0.5 ppm of a 60-period

@@ -55,7 +55,18 @@ The pulling bench runs the whole macro's AC at 32.768 kHz with the crystal's shu
 | Pushing by VDDH, code 011 | -3.0 ppm/V | -3.1 ppm/V | -3.2 ppm/V |
 | Negative resistance, code 011 (rneg deck in the model bench) | -142.4 kOhm | -151.7 kOhm | -158.0 kOhm |
 
-The EN-low loss fell from 4.6, 4.4 and 14.1 kOhm, mostly because the thick-oxide NG switch no longer leaks at fast_hot. The pushing figures are not gated: the specification gives no limit, and a board's supplies hold still on the time scale of the ON and OFF intervals. The larger SN bypass and the longer xrg took amp_core from 40,100 to 92,900 um² (the 31 pF array is 4 by 7 units). The offset is a small-signal figure, and at the thresholds' amplitude the transconductance and so the inherent part are smaller (below).
+The EN-low loss fell from 4.6, 4.4 and 14.1 kOhm, mostly because the thick-oxide NG switch no longer leaks at fast_hot. The pushing figures are not gated: the specification gives no limit, and a board's supplies hold still on the time scale of the ON and OFF intervals. The larger SN bypass and the longer xrg took amp_core from 40,100 to 92,900 um² (the 31 pF array is 4 by 7 units). The offset is a small-signal figure. At the thresholds' amplitude the transconductance, and with it the inherent part, is smaller, so the crystal periods of a whole-circuit run come out 1.4 to 1.7 ppm lower than the AC figures.
+
+| Crystal period, whole circuit near 45 mV on XI | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| EN high, 65 periods from 2.5 ms | 30.511596 us | 30.511572 us | 30.511540 us |
+| EN low, 80 periods from 6.5 ms (2 ms after EN fell) | 30.511509 us | 30.511520 us | 30.511527 us |
+| Offset, EN high against EN low | -2.83 ppm | -1.71 ppm | -0.43 ppm |
+| Drift of the EN-low period, second half against first | -0.08 ppm | -0.02 ppm | +0.01 ppm |
+| XI peak, EN high and EN low | 44.4, 45.9 mV | 44.2, 45.1 mV | 44.6, 45.9 mV |
+| Mean time step, EN high and EN low | 48.73, 48.65 ns | 50.58, 50.57 ns | 48.09, 48.10 ns |
+
+These come from `signoff sim runs/outside.toml reenable_periods --corner CORNER --out build/signoff/rp-CORNER` at commit c0fd0e0 (2026-12-24, amp_core extracted, other blocks schematic, about 19 CPU-minutes a corner; the fast_hot run also wrote its raw file for the waveforms). The deck is the reenable deck cut to 9 ms with EN falling at 4.5 ms and not rising again. Each period is the span between the first and last rising zero crossing of the motional current in its window over the number of periods, with each crossing interpolated between its two time points. Gear's own frequency error at these steps is tens of ppm and moves with the step, and the two windows' mean steps agree within 0.2%, which leaves about 0.1 ppm. The EN-low period has settled 2 ms after the edge (under 0.1 ppm between its two halves). The fast_hot run's waveforms show XO's mean stepping by -11.0 mV and XI's by -2.5 mV over the period after EN falls, much as before the compensation (-13.2 and -2.7 mV in the reenable run), so the channel charge that the compensation capacitors return to XO adds little. The residue at typical exceeds 2 ppm in the time domain while the AC row reads -1.46 ppm. Centring the sizes for this amplitude instead would take fast_hot's AC figure to about +2 ppm, so the sizes stay centred on the row.
 
 ## Benches
 
@@ -283,5 +294,7 @@ The model benches (`model`, `startup`, `duty_cycled`) fit `model/amp_core.va` an
 **The logic bench lost its model when the stand-ins grew.** When the comparator stand-ins began to take the enable shifts (`lo_shift_mv`, `hi_shift_mv`), the logic bench, whose model values are typed in from the duty_cycled fit rather than fitted, still held the older set, and the clean-clone CI run of commit dd68f09 stopped it with "key lo_shift_mv not known in dictionary". Its on_length_eighth fault then could not be judged, since the bench failed without the fault too. The typed-in set now holds every key that the stand-ins read, with the values of that run's duty_cycled fit at typical, and the bench runs again (0 failures, 87 periods in 1 s of the scaled crystal).
 
 **EN-low loss.** The model scales its transconductance and its output conductance by one share, `keep`, with EN low. Taken as gm_low/gm (about 2%) it left the model 1.6, 1.4 and 3.3 kOhm short of the transistors' EN-low loss (typical, slow_cold, fast_hot), because the keeper keeps about a third of the output conductance. `fit::off_keep` now solves for the share that gives the transistors' EN-low loss on the crystal's pin and shunt capacitances, which puts keep at 1.7 to 1.8%. The model bench prints both losses in the rneg deck's loads (`signoff sim signoff/buntick.toml model`, commit 3de1e47, amp_core extracted): 1.22 against 2.15 kOhm at typical, 1.84 against 2.64 at slow_cold and 3.44 against 4.62 at fast_hot, within the 2 kOhm of its row (model_off_loss). The rest is the comparators' and the buffer's conductance on XI, which the model's load leaves out, as it does with EN high.
+
+**Ten periods no longer fitted in 3.2 s.** With the compensated core (commit 3de1e47) the duty_cycled bench stopped at typical with "EN rose 11 times after MODE rose": its periods of 224 ms ran from 0.77 s, so the tenth whole period ended at 3.23 s. The bench needs at least 12 rising edges and had exactly 12 before. It now runs 3.4 s, which gave 29.32% (`signoff sim signoff/buntick.toml duty_cycled --corner typical`, commit c0fd0e0, 523 CPU-seconds for the whole bench with its fits).
 
 **Fits made once per run.** The startup and duty_cycled benches both fit the large-signal transconductance (43 s) and the clock buffer (67 s) at typical, and the model, startup and duty_cycled benches all fit the small-signal model. `fit::spice` now names each deck by a hash of its text, the corner's header and the netlist without its comment lines, and keeps its log in the sign-off run's output folder. A bench that needs the same deck takes that log, or waits while another bench runs it, and notes where the log came from beside its own deck (`NAME.from`). A run of startup, duty_cycled and model at typical gave the same figures as the CI run before the change (power ratio 29.79%, first edge 85.95 ms, model error 2.95%). The folder lies inside the run's output, which each run empties, so nothing carries over from an earlier run.
