@@ -55,7 +55,7 @@ The pulling bench runs the whole macro's AC at 32.768 kHz with the crystal's shu
 | Pushing by VDDH, code 011 | -3.0 ppm/V | -3.1 ppm/V | -3.2 ppm/V |
 | Negative resistance, code 011 (rneg deck in the model bench) | -142.4 kOhm | -151.7 kOhm | -158.0 kOhm |
 
-The EN-low loss fell from 4.6, 4.4 and 14.1 kOhm, mostly because the thick-oxide NG switch no longer leaks at fast_hot. The pushing figures are not gated: the specification gives no limit, and a board's supplies hold still on the time scale of the ON and OFF intervals. The larger SN bypass and the longer xrg took amp_core from 40,100 to 92,900 um² (the 31 pF array is 4 by 7 units). The offset is a small-signal figure. At the thresholds' amplitude the transconductance, and with it the inherent part, is smaller, so the crystal periods of a whole-circuit run come out 1.4 to 1.7 ppm lower than the AC figures.
+The bench takes 16 CPU-seconds at typical. Its planted fault (pulling_compensation_phase) takes the compensation capacitors' gates from the NAND outputs instead of the leg enables, so they are inverted while the legs are off, and reads +11.9, +12.8 and +14.9 ppm (a patched copy through `make layout` and the same bench). The EN-low loss fell from 4.6, 4.4 and 14.1 kOhm, mostly because the thick-oxide NG switch no longer leaks at fast_hot. The pushing figures are not gated: the specification gives no limit, and a board's supplies hold still on the time scale of the ON and OFF intervals. The larger SN bypass and the longer xrg took amp_core from 40,100 to 92,900 um² (the 31 pF array is 4 by 7 units). The offset is a small-signal figure. At the thresholds' amplitude the transconductance, and with it the inherent part, is smaller, so the crystal periods of a whole-circuit run come out 1.4 to 1.7 ppm lower than the AC figures.
 
 | Crystal period, whole circuit near 45 mV on XI | typical | slow_cold | fast_hot |
 |---|---|---|---|
