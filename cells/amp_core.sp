@@ -105,10 +105,10 @@ xskk3 kk2 NBIAS kk3 VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2
 xskk4 kk3 NBIAS kk4 VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 xskk5 kk4 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 
-* SN bypass, 31 pF (7 by 4 units)
+* SN bypass, 31 pF (28 units in the layout)
 * SN's swing turns part of the NMOS transconductance into a quadrature current,
-* which makes XO look like a larger capacitance only while EN is high and so pulls
-* the crystal. At 10 pF this alone moved the clock by 5 to 8 ppm over the corners.
+* which raises the crystal's frequency while EN is high. At 10 pF this and NG's
+* high-pass (xrg) moved the clock by 6 to 10 ppm.
 xcsn SN VSS cap_cmim w=144.64u l=144.64u
 
 * NMOS gate coupling from XI, 2 pF against about 0.5 pF of gate
@@ -144,7 +144,7 @@ xrf5 XI rf_g rf_4 VSS sg13_lv_nmos w=0.5u l=3u as=0.28p ad=0.28p ps=2.1u pd=2.1u
 * xrg sits at the VGS of the diode xrgd, which carries 0.33 nA from the xrfp mirror,
 * so it tracks over the corners. It is 100 um long, about 0.6 GOhm (1.6 ms with NG's
 * 2.5 pF), because the high-pass it forms with xcng leads the NMOS drive in phase and
-* pulls the crystal with EN high, by 0.6 ppm at fast_hot at l = 3 um. A device at
+* pulls the crystal with EN high, by about 2 ppm at fast_hot at l = 12 um. A device at
 * VGS = 0 was a TOhm at slow_cold, so NG kept for tens of milliseconds whatever NBIAS
 * was when SETTLE fell, and the sinks sat at under one UT. xrgk1-3 take the diode's
 * current back out of NBIAS as a diode of their own beside the reference.
