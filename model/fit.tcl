@@ -278,8 +278,8 @@ let det = z11 * z22 - z12 * z21
 }
 
 # EN low: the share of drive that gives the model the transistors' loss
-# The keeper keeps about 2% of gm but a third of the output conductance, and
-# one share scales both in the model, so gm_low/gm left the model 1.6 to 3.3 kOhm
+# The keeper keeps 2 to 3% of gm but a fifth to a third of the output conductance,
+# and one share scales both in the model, so gm_low/gm left the model 1.4 to 3.3 kOhm
 # short of the transistors' EN-low loss. The share is solved for that loss instead,
 # on the crystal's pin and shunt capacitances.
 proc fit::off_keep {model f} {

@@ -293,7 +293,7 @@ The model benches (`model`, `startup`, `duty_cycled`) fit `model/amp_core.va` an
 
 **The logic bench lost its model when the stand-ins grew.** When the comparator stand-ins began to take the enable shifts (`lo_shift_mv`, `hi_shift_mv`), the logic bench, whose model values are typed in from the duty_cycled fit rather than fitted, still held the older set, and the clean-clone CI run of commit dd68f09 stopped it with "key lo_shift_mv not known in dictionary". Its on_length_eighth fault then could not be judged, since the bench failed without the fault too. The typed-in set now holds every key that the stand-ins read, with the values of that run's duty_cycled fit at typical, and the bench runs again (0 failures, 87 periods in 1 s of the scaled crystal).
 
-**EN-low loss.** The model scales its transconductance and its output conductance by one share, `keep`, with EN low. Taken as gm_low/gm (about 2%) it left the model 1.6, 1.4 and 3.3 kOhm short of the transistors' EN-low loss (typical, slow_cold, fast_hot), because the keeper keeps about a third of the output conductance. `fit::off_keep` now solves for the share that gives the transistors' EN-low loss on the crystal's pin and shunt capacitances, which puts keep at 1.7 to 1.8%. The model bench prints both losses in the rneg deck's loads (`signoff sim signoff/buntick.toml model`, commit 3de1e47, amp_core extracted): 1.22 against 2.15 kOhm at typical, 1.84 against 2.64 at slow_cold and 3.44 against 4.62 at fast_hot, within the 2 kOhm of its row (model_off_loss). The rest is the comparators' and the buffer's conductance on XI, which the model's load leaves out, as it does with EN high.
+**EN-low loss.** The model scales its transconductance and its output conductance by one share, `keep`, with EN low. Taken as gm_low/gm (about 2%) it left the model 1.6, 1.4 and 3.3 kOhm short of the transistors' EN-low loss (typical, slow_cold, fast_hot), because the keeper keeps a fifth to a third of the output conductance. `fit::off_keep` now solves for the share that gives the transistors' EN-low loss on the crystal's pin and shunt capacitances, which puts keep at 1.7 to 1.8%. The model bench prints both losses in the rneg deck's loads (`signoff sim signoff/buntick.toml model`, commit 3de1e47, amp_core extracted): 1.22 against 2.15 kOhm at typical, 1.84 against 2.64 at slow_cold and 3.44 against 4.62 at fast_hot, within the 2 kOhm of its row (model_off_loss). The rest is the comparators' and the buffer's conductance on XI, which the model's load leaves out, as it does with EN high.
 
 **Ten periods no longer fitted in 3.2 s.** With the compensated core (commit 3de1e47) the duty_cycled bench stopped at typical with "EN rose 11 times after MODE rose": its periods of 224 ms ran from 0.77 s, so the tenth whole period ended at 3.23 s. The bench needs at least 12 rising edges and had exactly 12 before. It now runs 3.4 s, which gave 29.32% (`signoff sim signoff/buntick.toml duty_cycled --corner typical`, commit c0fd0e0, 523 CPU-seconds for the whole bench with its fits).
 
