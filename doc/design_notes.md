@@ -33,7 +33,7 @@ Failures met while building buntick, each with its cause and the fix that went i
 - Its real part acts across the crystal's 1.5 pF shunt and raises the reactance's magnitude by roughly gm² C0 C1 C2 / (w³ S³), with S = C1 C2 + C0 (C1 + C2). That is 5.2 to 7.5 ppm over the corners and cannot be designed out at a given gm.
 - A quadrature part, a transcapacitance of 300 to 535 fF from XI to XO, which raised the frequency further while EN was high. SN's swing on its 10 pF bypass degenerates the NMOS gain devices (a lead of gm_n / (w C_SN)), and the high-pass that NG's pseudo-resistor forms with the 2 pF coupling capacitor leads the NMOS drive further, 25 mrad at typical and 59 mrad at fast_hot with xrg 12 um long (1 and 2 ppm).
 
-We took the second part down first. SN's bypass is now 31 pF, xrg is 100 um long (about 0.65 GOhm at typical from the measured lead, a 1.6 ms time constant on NG), and NG's SETTLE switch is thick oxide, because the thin one leaked into NG at fast_hot. That left 6.9, 8.1 and 10.4 ppm (schematic). The rest is cancelled by a capacitance on XO that each leg's enable switches in with the leg: a thick-oxide NMOS per leg unit (4.5 by 6 um, 1, 2 and 4 of them) with its source and drain on XO and its gate on the leg's enable. With the leg on, its channel is inverted and adds about 120 fF to XO. With it off only overlap and junction capacitance remain, which XO carries in both states. A capacitance cannot follow gm², so the residue spreads over the corners by about 3 ppm, and the sizes centre it at code 011.
+We took the second part down first. SN's bypass is now 31 pF, xrg is 100 um long (about 0.65 GOhm at typical from the measured lead, a 1.6 ms time constant on NG), and NG's SETTLE switch is thick oxide, because the thin one leaked into NG at fast_hot. That left 6.9, 8.1 and 10.4 ppm (schematic). The rest is cancelled by a capacitance on XO that each leg's enable switches in with the leg: a thick-oxide NMOS per leg, 6 um long and 4.5, 9 and 18 um wide for legs 0, 1 and 2, with its source and drain on XO and its gate on the leg's enable. With the leg on, its channel is inverted and adds about 120 fF per leg unit to XO. With it off only overlap and junction capacitance remain, which XO carries in both states. A capacitance cannot follow gm², so the residue spreads over the corners by about 3 ppm, and the sizes centre it at code 011.
 
 Three forms were tried before this one:
 
