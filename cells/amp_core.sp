@@ -161,12 +161,12 @@ xrg NG rg_g NBIAS VSS sg13_lv_nmos w=0.5u l=100u as=0.28p ad=0.28p ps=2.1u pd=2.
 xswf XO SETTLE XI VSS sg13_lv_nmos w=0.3u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xswg NG SETTLE NBIAS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
-* pulling compensation, one MOS capacitor per leg unit on XO, gate on the leg's enable
+* pulling compensation, a MOS capacitor on XO per leg, gate on the leg's enable
 * A running amplifier makes the crystal see less capacitance than a stopped one
 * (its transconductance across the 1.5 pF shunt), so the clock ran 7 to 10 ppm fast
-* with EN high. With the leg enabled, each thick-oxide channel is inverted to XO and
-* adds about 120 fF there; with it off only overlap and junction remain, which are
-* there in both states. 4.5 by 6 um per unit centres the offset at code 011 over
+* with EN high. With a leg enabled, its thick-oxide channel is inverted to XO and
+* adds about 120 fF per leg unit; with it off only overlap and junction remain, which
+* are there in both states. 4.5 by 6 um per unit centres the offset at code 011 over
 * the corners. Thick oxide, because a thin gate at VDDH leaked into XO and cut gm.
 xcc0 XO leg0 XO VSS sg13_hv_nmos w=4.5u l=6u as=2.4p ad=2.4p ps=10.1u pd=10.1u
 xcc1 XO leg1 XO VSS sg13_hv_nmos w=9u l=6u as=4.8p ad=4.8p ps=19.1u pd=19.1u
