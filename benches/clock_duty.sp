@@ -2,6 +2,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param amplitude=0.04
 .param mean_step=0.015
+.param step_start=0.1m
+.param duty_start=0.75m
+.csparam duty_start={duty_start}
 
 * supplies, one source per block for the power figures
 vbuf vddl_buf 0 {vdd}
@@ -29,8 +32,11 @@ xsettle settle settle_in vddh 0 sg13g2_buf_1
 * XI: sine behind the crystal's ESR, DC level near the amplifier's (0.33 V at typical)
 * The sine starts as SETTLE falls, as in the circuit, where amp_core's own switch shorts
 * XI to XO while SETTLE is high. The mean then steps up by 15 mV at 0.1 ms, which is what the
-* amplifier's XI mean rises by at 45 mV of amplitude, and the figures are taken 2.4 ms later.
-vmean xi_mean 0 pwl(0 {0.6*vdd} 0.1m {0.6*vdd} 0.15m {0.6*vdd+mean_step})
+* amplifier's XI mean rises by at 45 mV of amplitude. gp has followed the step within
+* 0.3 ms at every corner, so the figures are taken from 0.75 ms on (duty_start). At large
+* amplitudes the step comes before SETTLE falls (step_start), because gp follows a step of
+* 120 mV with a time constant of 0.25 ms; gp is then settled 0.15 ms after SETTLE.
+vmean xi_mean 0 pwl(0 {0.6*vdd} {step_start} {0.6*vdd} {step_start+50u} {0.6*vdd+mean_step})
 vxi xi_src xi_mean dc 0 sin(0 {amplitude} 32768 50u)
 rxi xi_src xi 30k
 cxi xi 0 6p
@@ -46,13 +52,16 @@ cwire clk 0 17f
 * Gear integration: trapezoidal stops with a timestep too small on nbias at fast_hot.
 * Tight tolerances, because gp moves by picoamperes on a 0.3 pF node. reltol 1e-3 stopped
 * with a timestep too small on nbias at some corner with every abstol, chgtol and vntol
-* tried, so the bench keeps the project's 1e-4.
-.option method=gear abstol=1e-13 chgtol=1e-16
+* tried, so the bench keeps the project's 1e-4. With the switches on st2, mismatch
+* sample 23 stopped on nbias at 0.69 ms with chgtol 1e-16 and ran through with 1e-17
+* in the same time.
+.option method=gear abstol=1e-13 chgtol=1e-17
 .control
 set num_threads=1
 save v(vddh) v(vddl_buf) v(clk) v(xbuf.gp) v(xbuf.st1) i(vbuf) i(vlsl) i(vlsh)
 * steps of at most 250 ns: 100 ns took a fifth longer and moved the duty by 0.004%
-tran 20n 2.7m 0 250n
+let tstop = duty_start + 6.2 / 32768
+tran 20n $&tstop 0 250n
 
 let vh = mean(v(vddh))
 let vl = mean(v(vddl_buf))
@@ -61,12 +70,13 @@ let period = 1 / 32768
 let window = 5 * period
 
 * bias settling after the step, from gp averaged over five whole periods
-let t_end = 2.7m - window - 2u
-meas tran gp_final avg v(xbuf.gp) from=$&t_end to=2.698m
-meas tran st1_final avg v(xbuf.st1) from=$&t_end to=2.698m
-let t_a = 0.3m
+let t_end = tstop - window - 2u
+let t_end_last = tstop - 2u
+meas tran gp_final avg v(xbuf.gp) from=$&t_end to=$&t_end_last
+meas tran st1_final avg v(xbuf.st1) from=$&t_end to=$&t_end_last
+let t_a = 0.16m
 let t_a_end = t_a + window
-let t_b = 0.8m
+let t_b = 0.26m
 let t_b_end = t_b + window
 meas tran gp_a avg v(xbuf.gp) from=$&t_a to=$&t_a_end
 meas tran gp_b avg v(xbuf.gp) from=$&t_b to=$&t_b_end
@@ -86,7 +96,7 @@ else
 end
 
 * duty over five whole cycles at the end of the run
-let start = 2.5m
+let start = duty_start
 let high = 0
 let k = 1
 let ok = 1
@@ -130,7 +140,7 @@ if ok = 1
   print buffer_nw
   print shifter_nw
 else
-  echo "clock_duty: CLK did not toggle five times after 2.5 ms"
+  echo "clock_duty: CLK did not toggle five times after duty_start"
 end
 .endc
 .end

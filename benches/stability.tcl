@@ -116,8 +116,8 @@ vsettle settle 0 0
 xamp xi xo ibias en code2 code1 code0 settle vdda vddh 0 xi_return amp_core
 xcmp_lo xi cmp_lo cmp_en settle ibias vddh 0 comparator_lo
 xcmp_hi xi cmp_hi cmp_en settle ibias vddh 0 comparator_hi
-xstages xi gp st1 clk_low ibias vddl 0 clock_buffer_stages
-xbias gp_return st1 ibias settle vddl 0 clock_buffer_bias
+xstages xi gp st1 st2 clk_low ibias vddl 0 clock_buffer_stages
+xbias gp_return st1 st2 ibias settle vddl 0 clock_buffer_bias
 xshift clk_low clk vddl vddh 0 level_shifter
 cload clk 0 20f
 

@@ -4,7 +4,6 @@
 set -u
 out=build/signoff
 corners=typical,slow_cold,fast_hot
-amplitudes=0.01,0.02,0.04,0.08,0.16
 
 # The commit, marked dirty when a tracked file outside doc/ differs from it
 revision() {
@@ -32,8 +31,7 @@ run() {
         rneg_codes)
             sweep rneg_codes runs/outside.toml rneg_codes --corner $corners -j 2 ;;
         clock_duty)
-            sweep clock_duty signoff/buntick.toml clock_duty --samples 0 --corner $corners \
-                --at amplitude=$amplitudes -j 2 ;;
+            sweep duty_amplitude runs/outside.toml duty_amplitude --corner $corners -j 2 ;;
         startup)
             sweep startup_envelope runs/outside.toml startup_envelope --corner $corners -j 2 ;;
         duty_cycled)

@@ -137,24 +137,27 @@ proc rneg_codes {} {
         {corner code rneg_kohm vdda_na} $rows
 }
 
-# CLK duty against XI's amplitude
+# CLK duty against XI's amplitude, with XI's mean as amp_core raises it
 
 proc clock_duty {} {
     global corners
     set rows {}
     foreach corner $corners {
-        foreach amplitude {0.01 0.02 0.04 0.08 0.16} {
-            set run [run_folder clock_duty ${corner}_amplitude_$amplitude]
-            set values [figures [file join $run run.log] {duty_pct frequency_hz} 1]
-            if {[dict get $values duty_pct] eq ""} {
-                complain "clock_duty at $corner, [format %g [expr {1000 * $amplitude}]] mV: no duty_pct, see $run/run.log"
-            }
-            lappend rows [list $corner [format %g [expr {1000 * $amplitude}]] \
-                [number [dict get $values duty_pct]] [number [dict get $values frequency_hz] %.6g]]
+        set run [run_folder duty_amplitude $corner]
+        set text [read_text [file join $run command.log]]
+        set amplitudes [lsort -integer -unique [lmap {match mv} [regexp -all -inline -line {^duty_pct_(\d+)} $text] {set mv}]]
+        if {![llength $amplitudes]} {
+            complain "duty_amplitude at $corner: no duty_pct, see $run/command.log"
+            continue
+        }
+        foreach mv $amplitudes {
+            set values [figures [file join $run command.log] [list xi_shift_mv_$mv duty_pct_$mv]]
+            lappend rows [list $corner $mv [number [dict get $values xi_shift_mv_$mv]] \
+                [number [dict get $values duty_pct_$mv]]]
         }
     }
-    write_csv clock_duty.csv [header clock_duty $corners "schematic clock buffer and level shifter, [netlist clock_duty]"] \
-        {corner amplitude_mv duty_pct frequency_hz} $rows
+    write_csv clock_duty.csv [header duty_amplitude $corners "schematic clock buffer and level shifter, XI's mean from [netlist duty_amplitude]"] \
+        {corner amplitude_mv xi_shift_mv duty_pct} $rows
 }
 
 # Start-up envelope and its marks

@@ -94,6 +94,23 @@ reltol 1e-3 did not serve the clock_duty bench. With abstol, chgtol and vntol va
 
 **Steered current sources.** gp is now pushed up by a PMOS source (xup) while st1 is near VDDL and pulled down by a thick-oxide NMOS source (xdn) while st1 is near VSS, both copies of one current from NBIAS. The thick-oxide NMOS still needs 0.17 V of VGS for 40 to 100 pA at fast_hot. With equal sources the duty settled at 43.4% at typical and 41.0% at fast_hot with 40 mV on XI, because st1 is a clipped sine at that amplitude that stops 17 mV short of VDDL and 10 mV above VSS. xup is twice as long as its reference, which brought typical to 49.9% (hand runs of clock_duty's circuit, schematic). Without a signal both sources are cut off near the trip point, so the buffer does not oscillate on its own. OUT would be a cleaner square wave to steer the sources from, but by a hand estimate of its describing function the gain of all three stages would then let the loop sustain an oscillation with no signal on XI, so the sources stay on st1. That variant was not simulated.
 
+**Duty drifting with amplitude.** The whole circuit at its working amplitude read 52.7, 45.5 and 58.3% (typical, slow_cold, fast_hot), against 50.5, 51.0 and 48.6% at 45 mV. Hand runs of clock_duty's circuit with XI's mean stepped to its value at the working amplitude (schematic, 2026-12-24) gave 57.2% at fast_hot with 243 mV on XI, and at typical with 207 mV the duty was still moving by 1.7% per 0.5 ms after 2.5 ms. The waveforms showed three causes. xdn, a thick-oxide device only 1.7 um long, carried a current that rose with its drain voltage, which is gp, so the pull-down grew with gp's swing. At the working amplitude gp swings to within a few UT of a rail, where a source whose gp side passes its st1 side conducts backwards: xdn pushed gp up while gp was low (seen at typical, where gp fell to 84 mV, and worst at slow_cold, where gp sits at 0.14 V), and xup pulled it down when gp rose to VDDL (fast_hot, where gp sits at 0.41 V and peaked at 0.59 V). And the sources carried 10 to 40 pA, so against a 200 mV sine, where one percent of duty is 12 mV of gp, the duty settled with a time constant of several milliseconds. xup at half the strength of xdn had been set for 50% at 40 mV.
+
+We tried four changes, each in hand runs of the same circuit with XI's mean at its final value from the start:
+
+| | Change | Duty at 20 mV, typical / slow_cold / fast_hot | Duty at the working amplitude |
+|---|---|---|---|
+| 1 | xup as strong as xdn | | 46.1% at typical and still falling, 53.7% at fast_hot |
+| 2 | each source through a switch on st2, which opens while st1 is at the other rail, and xdn 8 um long | 46.3 / 50.7 / 40.8% | 47.9 / 47.9 / 47.7%, but settling in milliseconds |
+| 3 | first-stage PMOS of 1.2 by 6 um for more gain | fast_hot 39.5% | 46.0% at fast_hot |
+| 4 | sources of about 0.2 nA (xbm and xup 1.2 by 4 um, xbd and xdn thick oxide 2 by 4 um), up switch 2 um wide, xup 4.6 um long | see the curve below | see the curve below |
+
+In change 2 the up switch first was a thin-oxide PMOS. At fast_hot gp peaks above VDDL, where that switch's gate on st2 sits, and it leaked enough to let xup conduct backwards (53.5%). A thick-oxide switch blocks it. In change 4 the up switch of 0.3 um limited xup at slow_cold, where it has only the VSG that u reaches below st1 (58.2% at 143 mV), so it is 2 um wide. Thin-oxide NMOS for xbd and xdn (0.5 by 20 um) gave 48.6% at 20 mV but 59.5% at the working amplitude at fast_hot, where that diode sits at only 20 to 30 mV, and a narrower pair (0.15 by 20 um) at half the current read 66%. With the currents of change 4 gp settles within 0.15 ms of SETTLE at the working amplitude, and within 0.3 ms of clock_duty's 15 mV step at 40 mV.
+
+Steering from st2 through two current mirrors, so that each source follows the node that sets the CLK edges, gave 49.5% at 20 mV at fast_hot, but st2 rests at a rail, so the sources are never cut off, and without a signal on XI the buffer oscillated and CLK toggled (hand run at fast_hot, XI's sine at zero). It was dropped. The present buffer gives one edge after SETTLE with no signal and then rests (same run).
+
+The duty left at small amplitudes comes from the second stage's threshold. It is a copy of the first stage, so it trips where st1 crosses gp's trip level, VDDL minus the VSG of xp1 at its sink current, while the servo centres st1's swing near VDDL/2. The threshold sits 116 mV above that centre at fast_hot and 113 mV below it at slow_cold, and at 20 mV st1 is a clipped sine whose slope turns that offset into time. At fast_hot the duty is 41.8% at 20 mV and 44.9% at 40 mV (clock_duty's circuit, final cell), against the 45% that the design review asks for from 20 mV on. A stage-two threshold at VDDL/2 needs a current that follows the PMOS's own current at VDDL/2, which spans three decades over the corners, and no such stage was found within the buffer's power. This is listed in `signoff/pending` as clock_duty_small_amplitude.
+
 **No CLK at slow_cold with split supplies.** At ss, 0 C, VDDL 0.50 V and VDDH 1.32 V, buffer_startup saw no CLK rise to 90% of VDDH within 600 us (`signoff sim signoff/buntick.toml buffer_startup --corner slow_cold --at vddh=1.32`, schematic). The waveforms showed lsy falling only to 1.12 V while IN was high. The keeper's limiting device xkl (0.15 by 4 um, VSG = VDDH - VDDL = 0.82 V) carried 350 nA there against 190 nA in the pull-down xnd2 at a gate of 0.50 V. xkl is now 40 um long, 35 nA at that crossing and 6 to 60 nA elsewhere, still a hundred times the 0.2 nA leakage of xnd2 at fast_hot. The same bench now gives 0.120 ms at the crossing and 0.116 ms at typical.
 
 ## State machine
