@@ -3,7 +3,7 @@
 .param amplitude=0.04
 .param mean_step=0.015
 .param step_start=0.1m
-.param duty_start=0.75m
+.param duty_start=0.55m
 .csparam duty_start={duty_start}
 
 * supplies, one source per block for the power figures
@@ -32,10 +32,13 @@ xsettle settle settle_in vddh 0 sg13g2_buf_1
 * XI: sine behind the crystal's ESR, DC level near the amplifier's (0.33 V at typical)
 * The sine starts as SETTLE falls, as in the circuit, where amp_core's own switch shorts
 * XI to XO while SETTLE is high. The mean then steps up by 15 mV at 0.1 ms, which is what the
-* amplifier's XI mean rises by at 45 mV of amplitude. gp has followed the step within
-* 0.3 ms at every corner, so the figures are taken from 0.75 ms on (duty_start). At large
-* amplitudes the step comes before SETTLE falls (step_start), because gp follows a step of
-* 120 mV with a time constant of 0.25 ms; gp is then settled 0.15 ms after SETTLE.
+* amplifier's XI mean rises by at 45 mV of amplitude. gp follows the step with a time
+* constant of 0.06 to 0.09 ms, so the figures are taken from 0.55 ms on (duty_start): the two
+* mismatch samples of the widest duty read within 0.02% of their figures from 0.75 ms. At
+* large amplitudes the step comes before SETTLE falls (step_start), because gp follows a step
+* of 120 mV with a time constant of 0.25 ms. gp then starts from SETTLE, and in mismatch
+* samples it still moved by up to 6 mV between 0.16 and 0.49 ms, so such runs take their
+* figures from 0.75 ms.
 vmean xi_mean 0 pwl(0 {0.6*vdd} {step_start} {0.6*vdd} {step_start+50u} {0.6*vdd+mean_step})
 vxi xi_src xi_mean dc 0 sin(0 {amplitude} 32768 50u)
 rxi xi_src xi 30k
@@ -59,7 +62,8 @@ cwire clk 0 17f
 .control
 set num_threads=1
 save v(vddh) v(vddl_buf) v(clk) v(xbuf.gp) v(xbuf.st1) i(vbuf) i(vlsl) i(vlsh)
-* steps of at most 250 ns: 100 ns took a fifth longer and moved the duty by 0.004%
+* steps of at most 250 ns: 100 ns took a fifth longer and moved the duty by 0.004%, and
+* 0.5 or 1 us saved nothing
 let tstop = duty_start + 6.2 / 32768
 tran 20n $&tstop 0 250n
 

@@ -38,11 +38,11 @@ cw_out OUT VSS 2f
 * reference from NBIAS
 xbn bp NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ one leg-sink unit, 1.4 to 1.8 nA over the corners
 xbp bp bp VDDL VDDL sg13_lv_pmos w=2u l=1u as=1p ad=1p ps=4u pd=4u $ wide diode, so bp stays at least 0.2 V above VSS at slow_cold
-xbm bd bp VDDL VDDL sg13_lv_pmos w=1.2u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u $ 0.1 to 0.2 nA, so gp settles within 0.3 ms of SETTLE at the working amplitude
+xbm bd bp VDDL VDDL sg13_lv_pmos w=1.2u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u $ about 0.2 nA, so gp follows XI's mean with a time constant of 0.1 ms at 40 mV and 0.25 ms at the working amplitude
 xbd bd bd VSS VSS sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=4u pd=4u $ thick oxide, so bd stays above 0.2 V at fast_hot; long against DIBL, since xdn sees the whole swing of gp
 
 * steered sources
-xup u bp ST1 VDDL sg13_lv_pmos w=1.2u l=4.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u $ source on st1, conducts only with st1 near VDDL; longer than xbm, which brought the duty at the working amplitude from 46.5 to near 50%
+xup u bp ST1 VDDL sg13_lv_pmos w=1.2u l=4.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u $ source on st1, conducts only with st1 near VDDL; 15% longer than xbm, which raised the duty at the working amplitude by about 2%
 xsu GP ST2 u VDDL sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=4u pd=4u $ thick oxide, because a thin-oxide switch leaks enough at VSG = 0 at fast_hot to let xup conduct backwards; wide enough to pass 0.2 nA at slow_cold
 xdn d bd ST1 VSS sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=4u pd=4u $ copy of xbd, source on st1, conducts only with st1 near VSS
 xsd GP ST2 d VSS sg13_lv_nmos w=0.15u l=0.13u as=0.1p ad=0.1p ps=1.6u pd=1.6u $ minimum, its gate swings from rail to rail

@@ -1,7 +1,9 @@
 # CLK duty against XI's amplitude, from 20 mV to the working amplitude, for the datasheet.
 # amp_core is driven first with a sine stepped through the amplitudes and XI's mean servoed
 # as the oscillator sets it (as in the model's large-signal fit), and the clock_duty deck
-# then runs at each amplitude with the rise of XI's mean that amp_core gave there.
+# then runs at each amplitude with the rise of XI's mean that amp_core gave there, put in
+# before SETTLE falls, since gp follows a step of 140 mV with a time constant of 0.25 ms,
+# and the figure taken from 0.75 ms.
 
 source [file join [pwd] model fit.tcl]
 
@@ -66,6 +68,8 @@ foreach amplitude $amplitudes {
     set shift [dict get $shifts xi_shift_mv_$k]
     set text [regsub -line {^\.param amplitude=.*$} $deck ".param amplitude=$amplitude"]
     set text [regsub -line {^\.param mean_step=.*$} $text ".param mean_step=[expr {$shift / 1000.0}]"]
+    set text [regsub -line {^\.param step_start=.*$} $text ".param step_start=1e-9"]
+    set text [regsub -line {^\.param duty_start=.*$} $text ".param duty_start=0.75m"]
     set figures [fit::figures [fit::spice duty_amplitude_$k $text] {duty_pct}]
     set mv [format %.0f [expr {1000 * $amplitude}]]
     puts "xi_shift_mv_$mv = [format %.2f $shift]"

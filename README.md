@@ -16,7 +16,7 @@ buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on r
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit e658f6b, 2026-12-24, 27 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations and used 116.9 minutes of CPU time (user plus system); a second run of the same circuits used 132.2 minutes (below). The trip bench (90 runs, 23 minutes), the three whole-circuit oscillator runs (20 minutes, plus 6 for the main job before the tests) and the clock_duty bench (33 runs, 18 minutes) take most of it. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The [datasheet](doc/datasheet.md) gives the main curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit e658f6b, 2026-12-24, 27 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations and used 116.9 minutes of CPU time (user plus system); a second run of the same circuits used 132.2 minutes (below). The trip bench (90 runs, 23 minutes), the three whole-circuit oscillator runs (20 minutes, plus 6 for the main job before the tests) and the clock_duty bench (33 runs, 18 minutes) take most of it. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The rows of the clock buffer (CLK duty, the buffer's phase margin and its first edge) come instead from `signoff sim` runs of its revised bias on 2026-12-24 (design notes, Clock buffer and level shifter). The [datasheet](doc/datasheet.md) gives the main curves.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -25,16 +25,18 @@ Every figure below comes from one run of `.ci/run` on a clean clone of the proje
 | CLK frequency | 32735.2 to 32800.8 Hz (typical), 32440 to 33096 Hz | 32773.7 Hz | 32776.8 Hz | 32775.6 Hz | oscillator | extracted core, other blocks schematic |
 | Motional current growth over 80 periods from 1 ms, from 80 nA | above 0% | 1.86% | 2.00% | 1.88% | oscillator | extracted core, other blocks schematic |
 | CLK duty, whole circuit, 50 periods ending near 3.8 ms | 40 to 60% | 50.3% | 51.1% | 48.2% | oscillator | extracted core, other blocks schematic |
-| CLK duty, 40 mV peak on XI | 40 to 60% | 50.1% | 50.7% | 47.4% | clock_duty | extracted core, other blocks schematic |
-| CLK duty, mean and 3 sigma of 30 mismatch samples | 40 to 60% | 45.9 to 54.7% | | | clock_duty | extracted core, other blocks schematic |
+| CLK duty, 40 mV peak on XI | 40 to 60% | 47.9% | 49.8% | 44.9% | clock_duty | schematic |
+| CLK duty, mean and 3 sigma of 30 mismatch samples | 40 to 60% | 44.1 to 51.4% | | | clock_duty | schematic |
+| CLK duty, whole circuit started at its working amplitude, 20 periods from 1.2 ms | 40 to 60% (the project's own row) | 49.8% | 49.6% | 50.7% | clock_duty_working | extracted core, other blocks schematic |
+| CLK duty, 197 mV peak on XI with its mean 121.6 mV up, mean and 3 sigma of 30 mismatch samples | 40 to 60% (the project's own row) | MMW | | | clock_duty | schematic |
 | Comparator trip difference, mean and 3 sigma of 30 samples | 5 to 35 mV | 12.4 to 30.7 mV | 9.8 to 28.8 mV | 14.5 to 34.1 mV | trip | extracted core, other blocks schematic |
 | Comparator input coupling time constant, lower and upper | 1 to 10 ms | 3.12, 3.23 ms | 4.67, 4.83 ms | 1.76, 1.83 ms | coupling | schematic |
 | Comparator threshold after the 34-cycle blanking that follows CMP_EN low, minus the one with CMP_EN held high, lower and upper | -2 to 2 mV (the project's own row) | -0.50, -0.75 mV | -0.50, -1.00 mV | -0.25, -0.50 mV | trip_enable | extracted core, other blocks schematic |
 | Comparator OUT pulses after the blanking without a signal above threshold | 0 (the project's own row) | 0 | 0 | 0 | trip_enable | extracted core, other blocks schematic |
 | Phase margin of the amplifier's bias loop | at least 60 deg | 78.1 deg | 78.5 deg | 77.9 deg | stability | extracted core, other blocks schematic |
-| Phase margin of the clock buffer's bias loop | at least 60 deg | 94.4 deg | 91.2 deg | 112.3 deg | stability | extracted core, other blocks schematic |
+| Phase margin of the clock buffer's bias loop | at least 60 deg | 93.8 deg | 89.2 deg | 126.8 deg | stability | extracted core, other blocks schematic |
 | XI's DC level within 5 mV, from power-up | at most 100 ms | 0.31 ms | 0.39 ms | 0.31 ms | amp_startup | extracted core, other blocks schematic |
-| First CLK edge from power-up | at most 100 ms | 0.116 ms | 0.120 ms | 0.116 ms | buffer_startup | extracted core, other blocks schematic |
+| First CLK edge from power-up | at most 100 ms | 0.116 ms | 0.121 ms | 0.115 ms | buffer_startup | extracted core, other blocks schematic |
 | VDDA current with EN low, share of code 011 | at most 10% | 1.9% | 1.9% | 3.5% | legs | extracted |
 | VDDA current at code 011 (`signoff/amp_core.toml`) | 7.5 to 18 nA | 10.5 nA | 10.1 nA | 14.1 nA | legs | extracted |
 | Model against transistors, negative resistance error | at most 10% | 2.95% | 2.55% | 5.41% | model | model fitted to the extracted core |
@@ -74,7 +76,7 @@ The crystal settles where the amplifier's large-signal negative resistance falls
 | Rise of XI's mean above its DC level | 132 mV | 87 mV | 166 mV |
 | VDDA power | 6.2 nW | 4.9 nW | 9.2 nW |
 
-The amplitude is limited by rectification, not by the legs' current. The PMOS gain devices conduct more on XI's negative half cycle, and the feedback pseudo-resistor lets XI's mean rise until the average current balances, so VSG falls. At slow_cold from 500 nA XI's mean sat 222 mV above its DC point, XO dipped below VSS and the VDDA current fell from 11 to 3.2 nA. At the working amplitude every corner still holds the CLK duty between 40 and 60%, with fast_hot closest to the edge.
+The amplitude is limited by rectification, not by the legs' current. The PMOS gain devices conduct more on XI's negative half cycle, and the feedback pseudo-resistor lets XI's mean rise until the average current balances, so VSG falls. At slow_cold from 500 nA XI's mean sat 222 mV above its DC point, XO dipped below VSS and the VDDA current fell from 11 to 3.2 nA. The CLK duty in the table above was read before the clock buffer's bias was revised (design notes, Clock buffer and level shifter). The clock_duty_working bench now starts the whole circuit at each corner's working motional current and reads 49.8, 49.6 and 50.7% (typical, slow_cold, fast_hot) over 20 periods from 1.2 ms, with 197, 136 and 234 mV on XI and its mean 122, 79 and 154 mV above its DC level (`signoff sim signoff/buntick.toml clock_duty_working`, 2026-12-24, amp_core extracted, other blocks schematic).
 
 ## Design choices
 

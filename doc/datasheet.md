@@ -48,7 +48,8 @@ Every figure in this table comes from the sign-off run of `.ci/run` on a clean c
 | Smallest XI amplitude for a full-swing CLK edge | sine from 0, 0.2 mV a cycle | 1.6 mV | 0.4 mV | 2.0 mV | | schematic |
 | CLK frequency | whole circuit, continuous mode, 90 periods from 1 ms | 32773.7 Hz | 32776.8 Hz | 32775.6 Hz | 32440 to 33096 Hz | extracted core, schematic blocks |
 | CLK duty | whole circuit, continuous mode, 50 periods ending near 3.8 ms | 50.3% | 51.1% | 48.2% | 40 to 60% | extracted core, schematic blocks |
-| CLK duty | 40 mV peak on XI | 50.1% | 50.7% | 47.4% | 40 to 60% | schematic |
+| CLK duty | 40 mV peak on XI, revised buffer (`signoff sim`, 2026-12-24) | 47.9% | 49.8% | 44.9% | 40 to 60% | schematic |
+| CLK duty | whole circuit started at its working amplitude, 20 periods from 1.2 ms, revised buffer (`signoff sim`, 2026-12-24) | 49.8% | 49.6% | 50.7% | 40 to 60% (the project's own limit) | extracted core, schematic blocks |
 | Lower and upper trip amplitude | above XI's mean, nominal devices, 1 mV a cycle | 45.3, 66.3 mV | | | | schematic (the duty_cycled bench's fit) |
 | Lower and upper threshold after enable | after the 34-cycle blanking that follows CMP_EN low, minus the one with CMP_EN held high | -0.50, -0.75 mV | -0.50, -1.00 mV | -0.25, -0.50 mV | -2 to 2 mV (the project's own limit) | schematic |
 | Comparator OUT edges | 10-90%, amplitude grazing each threshold by 0.2 mV a cycle, into a kit inverter | 0.60 ns | 1.13 ns | 0.51 ns | 2.5 ns (design review) | schematic, `make threshold-graze` at commit aa6c366 |
