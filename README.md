@@ -16,19 +16,19 @@ buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on r
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit e658f6b, 2026-12-24, 27 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations and used 116.9 minutes of CPU time (user plus system); a second run of the same circuits used 132.2 minutes (below). The trip bench (90 runs, 23 minutes), the three whole-circuit oscillator runs (20 minutes, plus 6 for the main job before the tests) and the clock_duty bench (33 runs, 18 minutes) take most of it. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The rows of the clock buffer (CLK duty, the buffer's phase margin and its first edge) come instead from `signoff sim` runs of its revised bias on 2026-12-24 (design notes, Clock buffer and level shifter). The [datasheet](doc/datasheet.md) gives the main curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit e658f6b, 2026-12-24, 27 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations and used 116.9 minutes of CPU time (user plus system); a second run of the same circuits used 132.2 minutes (below). The trip bench (90 runs, 23 minutes), the three whole-circuit oscillator runs (20 minutes, plus 6 for the main job before the tests) and the clock_duty bench (33 runs, 18 minutes) take most of it. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The rows that the clock buffer's revised bias moves (the oscillator bench's rows, CLK duty, the buffer's phase margin and its first edge) and the power table below come instead from `signoff sim` runs of the revised buffer on 2026-12-24 (design notes, Clock buffer and level shifter). The [datasheet](doc/datasheet.md) gives the main curves.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Negative resistance, code 011, comparator and buffer inputs on XI | at most -75 kOhm | -145.4 kOhm | -156.3 kOhm | -143.5 kOhm | rneg | extracted core, other blocks' inputs from the schematic |
-| Continuous power, VDDA, VDDL, VDDH and IBIAS, logic excluded | at most 40 nW | 19.5 nW | | | oscillator | extracted core, other blocks schematic |
-| CLK frequency | 32735.2 to 32800.8 Hz (typical), 32440 to 33096 Hz | 32773.7 Hz | 32776.8 Hz | 32775.6 Hz | oscillator | extracted core, other blocks schematic |
-| Motional current growth over 80 periods from 1 ms, from 80 nA | above 0% | 1.86% | 2.00% | 1.88% | oscillator | extracted core, other blocks schematic |
-| CLK duty, whole circuit, 50 periods ending near 3.8 ms | 40 to 60% | 50.3% | 51.1% | 48.2% | oscillator | extracted core, other blocks schematic |
+| Continuous power, VDDA, VDDL, VDDH and IBIAS, logic excluded | at most 40 nW | 19.8 nW | | | oscillator | extracted core, other blocks schematic |
+| CLK frequency | 32735.2 to 32800.8 Hz (typical), 32440 to 33096 Hz | 32775.2 Hz | 32775.4 Hz | 32775.5 Hz | oscillator | extracted core, other blocks schematic |
+| Motional current growth over 80 periods from 1 ms, from 80 nA | above 0% | 1.85% | 1.98% | 1.87% | oscillator | extracted core, other blocks schematic |
+| CLK duty, whole circuit, 50 periods ending near 3.8 ms | 40 to 60% | 48.2% | 49.9% | 46.1% | oscillator | extracted core, other blocks schematic |
 | CLK duty, 40 mV peak on XI | 40 to 60% | 47.9% | 49.8% | 44.9% | clock_duty | schematic |
 | CLK duty, mean and 3 sigma of 30 mismatch samples | 40 to 60% | 44.1 to 51.4% | | | clock_duty | schematic |
 | CLK duty, whole circuit started at its working amplitude, 20 periods from 1.2 ms | 40 to 60% (the project's own row) | 49.8% | 49.6% | 50.7% | clock_duty_working | extracted core, other blocks schematic |
-| CLK duty, 197 mV peak on XI with its mean 121.6 mV up, mean and 3 sigma of 30 mismatch samples | 40 to 60% (the project's own row) | MMW | | | clock_duty | schematic |
+| CLK duty, 197 mV peak on XI with its mean 121.6 mV up, mean and 3 sigma of 30 mismatch samples | 40 to 60% (the project's own row) | 42.4 to 53.6% | | | clock_duty | schematic |
 | Comparator trip difference, mean and 3 sigma of 30 samples | 5 to 35 mV | 12.4 to 30.7 mV | 9.8 to 28.8 mV | 14.5 to 34.1 mV | trip | extracted core, other blocks schematic |
 | Comparator input coupling time constant, lower and upper | 1 to 10 ms | 3.12, 3.23 ms | 4.67, 4.83 ms | 1.76, 1.83 ms | coupling | schematic |
 | Comparator threshold after the 34-cycle blanking that follows CMP_EN low, minus the one with CMP_EN held high, lower and upper | -2 to 2 mV (the project's own row) | -0.50, -0.75 mV | -0.50, -1.00 mV | -0.25, -0.50 mV | trip_enable | extracted core, other blocks schematic |
@@ -54,9 +54,9 @@ The power of each supply in the same whole-circuit runs, continuous mode, code 0
 | Supply | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | VDDA (amplifier) | 6.18 nW | 5.58 nW | 8.70 nW |
-| VDDL (clock buffer, level shifter input) | 3.56 nW | 2.80 nW | 8.97 nW |
-| VDDH (bias, comparators off, level shifter, CLK) | 9.79 nW | 7.01 nW | 31.12 nW |
-| Total | 19.5 nW | 15.4 nW | 48.8 nW |
+| VDDL (clock buffer, level shifter input) | 3.74 nW | 2.95 nW | 9.53 nW |
+| VDDH (bias, comparators off, level shifter, CLK) | 9.88 nW | 7.03 nW | 31.32 nW |
+| Total | 19.8 nW | 15.6 nW | 49.6 nW |
 
 The specification's 40 nW applies at typical only. VDDH draws 24 nA at fast_hot, and no breakdown of it by device was made. A DC check of single devices at fast_hot shows a minimum-length thin-oxide PMOS, 0.3 um wide, leaking about 1 nA from 1.32 V, and the level shifter and the comparators' output chains hold several such devices. Each comparator's output inverter, whose PMOS is off while OUT rests low, is thick oxide, which leaks a few pA there. The comparators' input bias, which runs even with CMP_EN low so that their inputs keep following XI's mean, adds about 2.4 nW at typical.
 

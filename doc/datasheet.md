@@ -83,7 +83,7 @@ The VDDA ratio is set by the crystal and the amplifier, not by the state machine
 
 ## Curves
 
-The curves come from the runs of `make datasheet-runs` named under each plot, made on the circuits of commit 214b592, before the sign-off run above. Since then the comparators' input wells moved to VDDH and their output chain grew, and the state machine's blanking shrank to 34 cycles, so the trip difference and the duty-cycled curves show the earlier comparators and logic; they were not run again for this edition. The clock duty curves involve none of those changes. The comparators' inputs load XI, so the negative resistance and start-up curves moved too, by about 2 to 3% in the table above (-148.7 to -145.4 kOhm and 83.5 to 86.0 ms at typical). `doc/plots.py` (`make datasheet-plots`) draws them from the files in `doc/data/`, which `runs/datasheet.sh` extracts from the runs.
+The curves come from the runs of `make datasheet-runs` named under each plot, made on the circuits of commit 214b592, before the sign-off run above. Since then the comparators' input wells moved to VDDH and their output chain grew, and the state machine's blanking shrank to 34 cycles, so the trip difference and the duty-cycled curves show the earlier comparators and logic; they were not run again for this edition. The clock duty curve was run again after the clock buffer's bias was revised. The comparators' inputs load XI, so the negative resistance and start-up curves moved too, by about 2 to 3% in the table above (-148.7 to -145.4 kOhm and 83.5 to 86.0 ms at typical). `doc/plots.py` (`make datasheet-plots`) draws them from the files in `doc/data/`, which `runs/datasheet.sh` extracts from the runs.
 
 The negative resistance scales almost linearly with the leg code, about -50 kOhm a leg unit. Code 000 leaves only the keeper, which cannot sustain the crystal, and code 001 gives about -42 to -53 kOhm, too little against the specification's -75 kOhm but enough to hold a crystal of 30 kOhm ESR.
 
@@ -97,7 +97,7 @@ In duty-cycled mode VDDA draws the amplifier's running current only during GROW 
 
 ![VDDA current in duty-cycled mode](duty_cycled.png)
 
-The clock duty stays between 40 and 60% from 20 mV of XI amplitude upwards at every corner. At 10 mV the fast_hot corner gives 38%, and at 160 mV slow_cold gives 43%. The bench steps XI's mean by 15 mV at every amplitude, which is what the amplifier does at about 45 mV, so the points far from 40 mV show the buffer against a mean that the amplifier would set differently.
+The clock duty stays between 46.9 and 51.1% from 20 mV to the working amplitude at typical and slow_cold, and between 47.2 and 48.0% from 100 mV up at fast_hot, where it falls to 44.9% at 40 mV and 41.8% at 20 mV. At each amplitude XI's mean is raised by what amp_core gives there, from about 2 mV at 20 mV to 142, 88 and 167 mV at the working amplitudes of 207, 143 and 243 mV. The curve comes from `sh runs/datasheet.sh clock_duty` (run datasheet-duty_amplitude, commit 2c255d6, 2026-12-24): at each corner it drives the extracted amp_core with a sine stepped through the amplitudes and a servo on XI's mean, as the model's large-signal fit does, and then runs the clock_duty bench at each amplitude with that mean, on the schematic buffer and level shifter.
 
 ![Clock duty against XI amplitude](clock_duty.png)
 
