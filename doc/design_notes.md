@@ -111,7 +111,7 @@ In change 2 the up switch first was a thin-oxide PMOS. At fast_hot gp peaks abov
 
 Steering from st2 through two current mirrors, so that each source follows the node that sets the CLK edges, gave 49.5% at 20 mV at fast_hot, but st2 rests at a rail, so the sources are never cut off, and without a signal on XI the buffer oscillated and CLK toggled (hand run at fast_hot, XI's sine at zero). It was dropped. The present buffer gives one edge after SETTLE with no signal and then rests (same run).
 
-The duty left at small amplitudes comes from the second stage's threshold. It is a copy of the first stage, so it trips where st1 crosses gp's trip level, VDDL minus the VSG of xp1 at its sink current, while the servo centres st1's swing near VDDL/2. The threshold sits 116 mV above that centre at fast_hot and 113 mV below it at slow_cold, and at 20 mV st1 is a clipped sine whose slope turns that offset into time. At fast_hot the duty is 41.8% at 20 mV and 44.9% at 40 mV (clock_duty's circuit, final cell), against the 45% that the design review asks for from 20 mV on. A stage-two threshold at VDDL/2 needs a current that follows the PMOS's own current at VDDL/2, which spans three decades over the corners, and no such stage was found within the buffer's power. This is listed in `signoff/pending` as clock_duty_small_amplitude.
+The duty left at small amplitudes comes from the second stage's threshold. It is a copy of the first stage, so it trips where st1 crosses gp's trip level, VDDL minus the VSG of xp1 at its sink current, while the servo centres st1's swing near VDDL/2. The threshold sits 116 mV above that centre at fast_hot and 113 mV below it at slow_cold, and at 20 mV st1 is a clipped sine whose slope turns that offset into time. At fast_hot the duty is 41.8% at 20 mV and 44.9% at 40 mV (clock_duty's circuit, final cell), against the 45% that the design review asks for from 20 mV on. A stage-two threshold at VDDL/2 needs a current that follows the PMOS's own current at VDDL/2, which spans three decades over the corners, and no such stage was found within the buffer's power. This is listed in `signoff/pending` as clock_duty_small_amplitude. The revised buffer needs 1.8 mV on XI for a full-swing edge at typical instead of 1.6 mV, and the start-up bench's first edge came at 99.3 ms instead of 86.0 ms (`signoff sim signoff/buntick.toml startup --corner typical`, 2026-12-24, the other corners not run again). It draws 0.18 nW more from VDDL at typical (3.74 against 3.56 nW in the oscillator bench).
 
 **No CLK at slow_cold with split supplies.** At ss, 0 C, VDDL 0.50 V and VDDH 1.32 V, buffer_startup saw no CLK rise to 90% of VDDH within 600 us (`signoff sim signoff/buntick.toml buffer_startup --corner slow_cold --at vddh=1.32`, schematic). The waveforms showed lsy falling only to 1.12 V while IN was high. The keeper's limiting device xkl (0.15 by 4 um, VSG = VDDH - VDDL = 0.82 V) carried 350 nA there against 190 nA in the pull-down xnd2 at a gate of 0.50 V. xkl is now 40 um long, 35 nA at that crossing and 6 to 60 nA elsewhere, still a hundred times the 0.2 nA leakage of xnd2 at fast_hot. The same bench now gives 0.120 ms at the crossing and 0.116 ms at typical.
 
