@@ -105,9 +105,9 @@ We tried four changes, each in hand runs of the same circuit with XI's mean at i
 | 1 | xup as strong as xdn | | 46.1% at typical and still falling, 53.7% at fast_hot |
 | 2 | each source through a switch on st2, which opens while st1 is at the other rail, and xdn 8 um long | 46.3 / 50.7 / 40.8% | 47.9 / 47.9 / 47.7%, but settling in milliseconds |
 | 3 | first-stage PMOS of 1.2 by 6 um for more gain | fast_hot 39.5% | 46.0% at fast_hot |
-| 4 | sources of about 0.2 nA (xbm and xup 1.2 by 4 um, xbd and xdn thick oxide 2 by 4 um), up switch 2 um wide, xup 4.6 um long | see the curve below | see the curve below |
+| 4 | sources of about 0.2 nA (xbm and xup 1.2 by 4 um, xbd and xdn thick oxide 2 by 4 um), up switch 2 um wide, xup 4.6 um long | 46.9 / 51.1 / 41.8% | 48.3 / 48.6 / 48.0%, and 49.8 / 49.6 / 50.7% in the whole circuit |
 
-In change 2 the up switch first was a thin-oxide PMOS. At fast_hot gp peaks above VDDL, where that switch's gate on st2 sits, and it leaked enough to let xup conduct backwards (53.5%). A thick-oxide switch blocks it. In change 4 the up switch of 0.3 um limited xup at slow_cold, where it has only the VSG that u reaches below st1 (58.2% at 143 mV), so it is 2 um wide. Thin-oxide NMOS for xbd and xdn (0.5 by 20 um) gave 48.6% at 20 mV but 59.5% at the working amplitude at fast_hot, where that diode sits at only 20 to 30 mV, and a narrower pair (0.15 by 20 um) at half the current read 66%. With the currents of change 4 gp follows a step of XI's mean with a time constant of 0.06 to 0.09 ms at 40 mV and 0.25 ms at 197 mV (clock_duty's bias_tau_ms), where the earlier sources took milliseconds.
+In change 2 the up switch first was a thin-oxide PMOS. At fast_hot gp peaks above VDDL, where that switch's gate on st2 sits, and it leaked enough to let xup conduct backwards (53.5%). A thick-oxide switch blocks it. In change 4 the up switch of 0.3 um limited xup at slow_cold, where it has only the VSG that u reaches below st1 (58.2% at 143 mV), so it is 2 um wide. Thin-oxide NMOS for xbd and xdn (0.5 by 20 um) gave 48.6% at 20 mV but 59.5% at the working amplitude at fast_hot, where that diode sits at only 20 to 30 mV, and a narrower pair (0.15 by 20 um) at half the current read 66%. The figures of change 4 come from the datasheet's duty-against-amplitude run (run datasheet-duty_amplitude, commit 2c255d6, XI's mean from amp_core at each amplitude) and from clock_duty_working. With the currents of change 4 gp follows a step of XI's mean with a time constant of 0.06 to 0.09 ms at 40 mV and 0.25 ms at 197 mV (clock_duty's bias_tau_ms), where the earlier sources took milliseconds.
 
 Steering from st2 through two current mirrors, so that each source follows the node that sets the CLK edges, gave 49.5% at 20 mV at fast_hot, but st2 rests at a rail, so the sources are never cut off, and without a signal on XI the buffer oscillated and CLK toggled (hand run at fast_hot, XI's sine at zero). It was dropped. The present buffer gives one edge after SETTLE with no signal and then rests (same run).
 
