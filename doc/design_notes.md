@@ -74,7 +74,7 @@ A second clean-clone run, of commit d02bf6f (2026-12-24, the same circuits and b
 
 reltol 1e-3 did not serve the clock_duty bench. With abstol, chgtol and vntol varied in turn, some corner always stopped with "timestep too small" on NBIAS or on a sink node of the idle amp_core, so that bench keeps 1e-4. trtol 25 cut the points at the edges by a third but not the time, because each point took more Newton iterations. The copy of the reference diode moved the clock_duty figures by -0.14% at typical, -0.09% at slow_cold and -0.43% at fast_hot, where amp_core's own leakage into NBIAS is missing, and widened the 3 sigma spread of 30 mismatch samples from 46.2 to 53.7% to 45.9 to 54.7% (sigma 1.47%, within the sampling error of 30 samples). The same copy in the model's buffer fit halved the smallest amplitude for a full-swing edge (1.6 to 0.8 mV at typical) and with it the start-up time, so the fit keeps the whole amp_core. The trip bench gave the same trip points at reltol 1e-3 as at 1e-4 in eight mismatch samples at typical, two of them 1 mV apart, the ramp's step, but 2 of 90 mismatch samples then stopped with "timestep too small" (on the lower comparator's GX and on NBIAS). At 3e-4 none of 90 stopped. With the present comparators none of the 90 stopped at 5e-4 either, with the same spread, and the trip bench and the trip_enable bench run at 5e-4. The trip_enable bench and the model's fits of the comparators add about 15 CPU-minutes to CI. The oscillator bench at reltol 1e-3 and chgtol 1e-15 then stopped at typical with "timestep too small" at 2.66 ms and no node named, on the first clean-clone run after the comparators' output chain grew by two inverters (CMP_EN is low there, so the chain sits still). The same deck ran through with chgtol 1e-16 (387 s), reltol 3e-4 (390 s) or reltol 5e-4 (345 s), three runs at once, with the same figures to 0.3% in power and 0.002% in frequency; the bench now runs chgtol 1e-16 at reltol 1e-3.
 
-The clock buffer's revised bias let clock_duty take its figures sooner. gp now follows the 15 mV step of XI's mean with a time constant of 0.06 to 0.09 ms, so the run ends at 0.74 ms instead of 2.7 ms. A run took 11.9 s of CPU on average over the three corners, against 32.2 s at typical before (both `signoff sim` on the same machine with other runs beside it, 2026-12-24), which puts its 33 runs near 6.5 CPU-minutes against 17.7 at the old length. The two new rows cost 20.7 CPU-minutes there: clock_duty_working 231, 246 and 235 s (typical, slow_cold, fast_hot), and the 31 runs of clock_duty at the working amplitude 531 s, whose figures stay at 0.75 ms because gp starts from SETTLE there. Steps of at most 0.5 or 1 us instead of 0.25 us in clock_duty saved nothing, and the whole-circuit run needs its 1.2 ms of settling (Clock buffer and level shifter), so CI grows by about 9.5 CPU-minutes.
+The clock buffer's revised bias let clock_duty take its figures sooner. gp now follows the 15 mV step of XI's mean with a time constant of 0.06 to 0.09 ms, so the run ends at 0.74 ms instead of 2.7 ms. A run took 11.9 s of CPU on average over the three corners, against 32.2 s at typical before (both `signoff sim` on the same machine with other runs beside it, 2026-12-24), which puts its 33 runs near 6 CPU-minutes against 17.7 at the old length. The mismatch rows at 40 mV and at the working amplitude, 62 runs at typical, took 14.3 CPU-minutes together (`signoff sim signoff/buntick.toml clock_duty --corner typical -j 2`), of which the working amplitude's 31 runs took 8.9, because their figures stay at 0.75 ms while gp settles from SETTLE. clock_duty_working took 231, 246 and 235 s (typical, slow_cold, fast_hot). Steps of at most 0.5 or 1 us instead of 0.25 us in clock_duty saved nothing, and the whole-circuit run needs its 1.2 ms of settling (Clock buffer and level shifter), so the clock duty benches now take about 26.6 CPU-minutes against 17.7, and CI grows by about 9 CPU-minutes.
 
 **A start from 200 nA stopped at 0.38 ms.** The first circuit, started at 200 nA of motional current, stopped at typical with "timestep too small" and no node named. A dump of every node over the last 20 us showed the stop on a clock buffer edge, with clk_low halfway through its swing and the level shifter's input inverter switching. The same edge ran through with abstol 0.1 pA, with chgtol 1e-16, or with 20 fF on clk_low, but not with itl4 raised to 100. Later runs of the revised circuit stopped the same way on NBIAS ("trouble with node ibias"), at a level-shifter edge or within 2 ms of an EN edge, and a 1 pF NBIAS decoupling capacitor made the slow_cold case stop earlier. No device or node was found that causes it. The oscillator deck runs with abstol 0.1 pA and chgtol 1e-15 (10% more run time), which ran through every whole-circuit start tried, and the reenable deck, whose EN edges stopped every corner at chgtol 1e-15, runs chgtol 1e-16 at twice the run time.
 
