@@ -114,6 +114,8 @@ A second clean-clone run, of commit d02bf6f (2026-12-24, the same circuits and b
 
 reltol 1e-3 did not serve the clock_duty bench. With abstol, chgtol and vntol varied in turn, some corner always stopped with "timestep too small" on NBIAS or on a sink node of the idle amp_core, so that bench keeps 1e-4. trtol 25 cut the points at the edges by a third but not the time, because each point took more Newton iterations. The copy of the reference diode moved the clock_duty figures by -0.14% at typical, -0.09% at slow_cold and -0.43% at fast_hot, where amp_core's own leakage into NBIAS is missing, and widened the 3 sigma spread of 30 mismatch samples from 46.2 to 53.7% to 45.9 to 54.7% (sigma 1.47%, within the sampling error of 30 samples). The same copy in the model's buffer fit halved the smallest amplitude for a full-swing edge (1.6 to 0.8 mV at typical) and with it the start-up time, so the fit keeps the whole amp_core. The trip bench gave the same trip points at reltol 1e-3 as at 1e-4 in eight mismatch samples at typical, two of them 1 mV apart, the ramp's step, but 2 of 90 mismatch samples then stopped with "timestep too small" (on the lower comparator's GX and on NBIAS). At 3e-4 none of 90 stopped. With the present comparators none of the 90 stopped at 5e-4 either, with the same spread, and the trip bench and the trip_enable bench run at 5e-4. The trip_enable bench and the model's fits of the comparators add about 15 CPU-minutes to CI. The oscillator bench at reltol 1e-3 and chgtol 1e-15 then stopped at typical with "timestep too small" at 2.66 ms and no node named, on the first clean-clone run after the comparators' output chain grew by two inverters (CMP_EN is low there, so the chain sits still). The same deck ran through with chgtol 1e-16 (387 s), reltol 3e-4 (390 s) or reltol 5e-4 (345 s), three runs at once, with the same figures to 0.3% in power and 0.002% in frequency; the bench now runs chgtol 1e-16 at reltol 1e-3.
 
+The clock buffer's revised bias let clock_duty take its figures sooner. gp now follows the 15 mV step of XI's mean with a time constant of 0.06 to 0.09 ms, so the run ends at 0.74 ms instead of 2.7 ms. A run took 11.9 s of CPU on average over the three corners, against 32.2 s at typical before (both `signoff sim` on the same machine with other runs beside it, 2026-12-24), which puts its 33 runs near 6 CPU-minutes against 17.7 at the old length. The mismatch rows at 40 mV and at the working amplitude, 62 runs at typical, took 14.3 CPU-minutes together (`signoff sim signoff/buntick.toml clock_duty --corner typical -j 2`), of which the working amplitude's 31 runs took 8.9, because their figures stay at 0.75 ms while gp settles from SETTLE. clock_duty_working took 231, 246 and 235 s (typical, slow_cold, fast_hot). Steps of at most 0.5 or 1 us instead of 0.25 us in clock_duty saved nothing, and the whole-circuit run needs its 1.2 ms of settling (Clock buffer and level shifter), so the clock duty benches now take about 26.6 CPU-minutes against 17.7, and CI grows by about 9 CPU-minutes.
+
 **A start from 200 nA stopped at 0.38 ms.** The first circuit, started at 200 nA of motional current, stopped at typical with "timestep too small" and no node named. A dump of every node over the last 20 us showed the stop on a clock buffer edge, with clk_low halfway through its swing and the level shifter's input inverter switching. The same edge ran through with abstol 0.1 pA, with chgtol 1e-16, or with 20 fF on clk_low, but not with itl4 raised to 100. Later runs of the revised circuit stopped the same way on NBIAS ("trouble with node ibias"), at a level-shifter edge or within 2 ms of an EN edge, and a 1 pF NBIAS decoupling capacitor made the slow_cold case stop earlier. No device or node was found that causes it. The oscillator deck runs with abstol 0.1 pA and chgtol 1e-15 (10% more run time), which ran through every whole-circuit start tried, and the reenable deck, whose EN edges stopped every corner at chgtol 1e-15, runs chgtol 1e-16 at twice the run time.
 
 ## Clock buffer and level shifter
@@ -133,6 +135,23 @@ reltol 1e-3 did not serve the clock_duty bench. With abstol, chgtol and vntol va
 **Tracking pseudo-resistor from st1 to gp.** Two NMOS halves with their gates on a diode from their shared middle node (the structure of the amplifier's feedback resistor, but symmetric) were tried first. At the tens of picoamperes that a millisecond on 0.27 pF needs, every thin-oxide NMOS sink and diode sat at VGS near zero at fast_hot and carried 0.4 to 0.8 nA, so the sink that takes the diode current back out of the middle node was off by a factor of 6 at typical and 20 at fast_hot. With the sink removed, st1 swings from rail to rail while the middle node can only be charged by those same picoamperes, so it stays near the bottom of the swing, and the duty settled at 80% at typical (hand ngspice run of clock_duty's circuit, schematic).
 
 **Steered current sources.** gp is now pushed up by a PMOS source (xup) while st1 is near VDDL and pulled down by a thick-oxide NMOS source (xdn) while st1 is near VSS, both copies of one current from NBIAS. The thick-oxide NMOS still needs 0.17 V of VGS for 40 to 100 pA at fast_hot. With equal sources the duty settled at 43.4% at typical and 41.0% at fast_hot with 40 mV on XI, because st1 is a clipped sine at that amplitude that stops 17 mV short of VDDL and 10 mV above VSS. xup is twice as long as its reference, which brought typical to 49.9% (hand runs of clock_duty's circuit, schematic). Without a signal both sources are cut off near the trip point, so the buffer does not oscillate on its own. OUT would be a cleaner square wave to steer the sources from, but by a hand estimate of its describing function the gain of all three stages would then let the loop sustain an oscillation with no signal on XI, so the sources stay on st1. That variant was not simulated.
+
+**Duty drifting with amplitude.** The whole circuit at its working amplitude read 52.7, 45.5 and 58.3% (typical, slow_cold, fast_hot), against 50.5, 51.0 and 48.6% at 45 mV. Hand runs of clock_duty's circuit with XI's mean stepped to its value at the working amplitude (schematic, 2026-12-24) gave 57.2% at fast_hot with 243 mV on XI, and at typical with 207 mV the duty was still moving by 1.7% per 0.5 ms after 2.5 ms. The waveforms showed three causes. xdn, a thick-oxide device only 1.7 um long, carried a current that rose with its drain voltage, which is gp, so the pull-down grew with gp's swing. At the working amplitude gp swings to within a few UT of a rail, where a source whose gp side passes its st1 side conducts backwards: xdn pushed gp up while gp was low (seen at typical, where gp fell to 84 mV, and worst at slow_cold, where gp sits at 0.14 V), and xup pulled it down when gp rose to VDDL (fast_hot, where gp sits at 0.41 V and peaked at 0.59 V). And the sources carried 10 to 40 pA, so against a 200 mV sine, where one percent of duty is 12 mV of gp, the duty settled with a time constant of several milliseconds. xup at half the strength of xdn had been set for 50% at 40 mV.
+
+We tried four changes, each in hand runs of the same circuit with XI's mean at its final value from the start:
+
+| | Change | Duty at 20 mV, typical / slow_cold / fast_hot | Duty at the working amplitude |
+|---|---|---|---|
+| 1 | xup as strong as xdn | | 46.1% at typical and still falling, 53.7% at fast_hot |
+| 2 | each source through a switch on st2, which opens while st1 is at the other rail, and xdn 8 um long | 46.3 / 50.7 / 40.8% | 47.9 / 47.9 / 47.7%, but settling in milliseconds |
+| 3 | first-stage PMOS of 1.2 by 6 um for more gain | fast_hot 39.5% | 46.0% at fast_hot |
+| 4 | sources of about 0.2 nA (xbm and xup 1.2 by 4 um, xbd and xdn thick oxide 2 by 4 um), up switch 2 um wide, xup 4.6 um long | 46.9 / 51.1 / 41.8% | 48.3 / 48.6 / 48.0%, and 49.8 / 49.6 / 50.7% in the whole circuit |
+
+In change 2 the up switch first was a thin-oxide PMOS. At fast_hot gp peaks above VDDL, where that switch's gate on st2 sits, and it leaked enough to let xup conduct backwards (53.5%). A thick-oxide switch blocks it. In change 4 the up switch of 0.3 um limited xup at slow_cold, where it has only the VSG that u reaches below st1 (58.2% at 143 mV), so it is 2 um wide. Thin-oxide NMOS for xbd and xdn (0.5 by 20 um) gave 48.6% at 20 mV but 59.5% at the working amplitude at fast_hot, where that diode sits at only 20 to 30 mV, and a narrower pair (0.15 by 20 um) at half the current read 66%. The figures of change 4 come from the datasheet's duty-against-amplitude run (run datasheet-duty_amplitude, commit 2c255d6, XI's mean from amp_core at each amplitude) and from clock_duty_working. With the currents of change 4 gp follows a step of XI's mean with a time constant of 0.06 to 0.09 ms at 40 mV and 0.25 ms at 197 mV (clock_duty's bias_tau_ms), where the earlier sources took milliseconds.
+
+Steering from st2 through two current mirrors, so that each source follows the node that sets the CLK edges, gave 49.5% at 20 mV at fast_hot, but st2 rests at a rail, so the sources are never cut off, and without a signal on XI the buffer oscillated and CLK toggled (hand run at fast_hot, XI's sine at zero). It was dropped. The present buffer gives one edge after SETTLE with no signal and then rests (same run).
+
+The duty left at small amplitudes comes from the second stage's threshold. It is a copy of the first stage, so it trips where st1 crosses gp's trip level, VDDL minus the VSG of xp1 at its sink current, while the servo centres st1's swing near VDDL/2. The threshold sits 116 mV above that centre at fast_hot and 113 mV below it at slow_cold, and at 20 mV st1 is a clipped sine whose slope turns that offset into time. At fast_hot the duty is 41.8% at 20 mV and 44.9% at 40 mV (clock_duty's circuit, final cell), against the 45% that the design review asks for from 20 mV on. A stage-two threshold at VDDL/2 needs a current that follows the PMOS's own current at VDDL/2, which spans three decades over the corners, and no such stage was found within the buffer's power. This is listed in `signoff/pending` as clock_duty_small_amplitude. The revised buffer needs 1.8 mV on XI for a full-swing edge at typical instead of 1.6 mV, and the start-up bench's first edge came at 99.3 ms instead of 86.0 ms (`signoff sim signoff/buntick.toml startup --corner typical`, 2026-12-24, the other corners not run again). It draws 0.18 nW more from VDDL at typical (3.74 against 3.56 nW in the oscillator bench).
 
 **No CLK at slow_cold with split supplies.** At ss, 0 C, VDDL 0.50 V and VDDH 1.32 V, buffer_startup saw no CLK rise to 90% of VDDH within 600 us (`signoff sim signoff/buntick.toml buffer_startup --corner slow_cold --at vddh=1.32`, schematic). The waveforms showed lsy falling only to 1.12 V while IN was high. The keeper's limiting device xkl (0.15 by 4 um, VSG = VDDH - VDDL = 0.82 V) carried 350 nA there against 190 nA in the pull-down xnd2 at a gate of 0.50 V. xkl is now 40 um long, 35 nA at that crossing and 6 to 60 nA elsewhere, still a hundred times the 0.2 nA leakage of xnd2 at fast_hot. The same bench now gives 0.120 ms at the crossing and 0.116 ms at typical.
 
