@@ -48,9 +48,10 @@ cw_clk clk 0 10f
 * 1e-16 ran through in the same time, and reltol 3e-4 and 5e-4 gave the same figures.
 .option method=gear abstol=1e-13 chgtol=1e-16 reltol=1e-3
 .param tmax=0.1u
-* Every figure is taken over whole CLK periods from 1 ms on, 90 of them (50 for the duty).
-* The run ends three periods after the last one.
-.param periods=90
+* Every figure is taken over whole CLK periods from 1 ms on, 60 of them (the last 50 for
+* the duty, from about 1.3 ms, once the buffer's bias has settled). The run ends three
+* periods after the last one.
+.param periods=60
 .csparam periods={periods}
 .tran 0.1u {1m + (periods + 3) / 32768} 0 {tmax}
 .control

@@ -4,6 +4,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -52,7 +53,8 @@ def figure(title):
 
 def finish(fig, footnotes, path):
     fig.tight_layout(rect=(0, 0.05, 1, 1))
-    fig.text(0.01, 0.01, "\n".join(footnotes), fontsize=6.5, color="0.35", ha="left", va="bottom")
+    lines = [textwrap.fill(note, 125) for note in footnotes]
+    fig.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.35", ha="left", va="bottom")
     fig.canvas.draw()
     image = Image.frombuffer("RGBA", fig.canvas.get_width_height(), fig.canvas.buffer_rgba())
     plt.close(fig)
@@ -149,17 +151,20 @@ def clock_duty(data, out):
                   marker="o", markersize=4, color=COLORS[corner], label=LABELS[corner])
     for limit in (40, 60):
         axes.axhline(limit, color="0.3", linestyle="--", linewidth=0.8)
-    axes.text(10, 60.3, "limits at 40 mV, 40 to 60%", fontsize=7, color="0.3", va="bottom")
+    for target in (45, 55):
+        axes.axhline(target, color="0.5", linestyle=":", linewidth=0.8)
+    axes.text(18, 60.3, "limits 40 to 60%", fontsize=7, color="0.3", va="bottom")
+    axes.text(18, 55.3, "design target 45 to 55%", fontsize=7, color="0.5", va="bottom")
     axes.set_xscale("log")
-    amplitudes = sorted({number(row["amplitude_mv"]) for row in table.rows})
-    axes.set_xticks(amplitudes, [f"{value:g}" for value in amplitudes])
+    ticks = [20, 40, 70, 100, 150, 250]
+    axes.set_xticks(ticks, [f"{value:g}" for value in ticks])
     axes.minorticks_off()
     axes.set_ylim(35, 65)
     axes.set_xlabel("XI amplitude, peak (mV)")
     axes.set_ylabel("CLK duty cycle (%)")
     axes.legend(fontsize=8, loc="lower right")
     missing_note(axes, missing)
-    note = "XI is a sine through 30 kOhm, and its mean steps by 15 mV in every run (the rise at 45 mV in the circuit)."
+    note = "XI: a sine through 30 kOhm, its mean raised as amp_core raises it. Last point: the working amplitude."
     finish(fig, [note, table.footnote()], out / "clock_duty.png")
 
 

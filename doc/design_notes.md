@@ -317,3 +317,5 @@ The model benches (`model`, `startup`, `duty_cycled`) fit `model/amp_core.va` an
 **Ten periods no longer fitted in 3.2 s.** With the compensated core (commit 3de1e47) the duty_cycled bench stopped at typical with "EN rose 11 times after MODE rose": its periods of 224 ms ran from 0.77 s, so the tenth whole period ended at 3.23 s. The bench needs at least 12 rising edges and had exactly 12 before. It now runs 3.4 s, which gave 29.32% (`signoff sim signoff/buntick.toml duty_cycled --corner typical`, commit c0fd0e0, 523 CPU-seconds for the whole bench with its fits).
 
 **Fits made once per run.** The startup and duty_cycled benches both fit the large-signal transconductance (43 s) and the clock buffer (67 s) at typical, and the model, startup and duty_cycled benches all fit the small-signal model. `fit::spice` now names each deck by a hash of its text, the corner's header and the netlist without its comment lines, and keeps its log in the sign-off run's output folder. A bench that needs the same deck takes that log, or waits while another bench runs it, and notes where the log came from beside its own deck (`NAME.from`). A run of startup, duty_cycled and model at typical gave the same figures as the CI run before the change (power ratio 29.79%, first edge 85.95 ms, model error 2.95%). The folder lies inside the run's output, which each run empties, so nothing carries over from an earlier run.
+
+**The start-up run ends at the first edge.** The startup bench simulated the whole 2.5 s to the working amplitude at every corner, about 10 CPU-minutes of CI, although its row needs only the first CLK edge (86 ms at typical). The sign-off run now stops the transient at that edge, which took the typical run to under 3 minutes with the same first_edge_s (0.085954 s, `signoff sim signoff/buntick.toml startup --corner typical`, 2026-12-24). The envelope to the working amplitude and the time to 90% of it, which only the datasheet uses, come from `tclsh benches/startup.tcl envelope` (the startup_envelope bench outside CI, which `make datasheet-runs` calls).
