@@ -26,7 +26,7 @@ vcode0 code0_src 0 pwl(0 0 10u {vddh})
 rcode0 code0_src code0 10k
 vcmp_en cmp_en 0 0
 
-xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi vdda vddl vddh 0 buntick
+xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi stall vdda vddl vddh 0 buntick
 cload clk 0 20f
 
 * crystal shunt and pin loads; the motional branch carries no DC

@@ -1,7 +1,7 @@
 * duty_cycle_fsm in Icarus through d_cosim, with kit cells on every pin
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt fsm_cosim CLK CMP_LO CMP_HI MODE RESET_N EN CMP_EN SETTLE VDDD VSS
+.subckt fsm_cosim CLK CMP_LO CMP_HI MODE RESET_N STALL EN CMP_EN SETTLE VDDD VSS
 
 * input cells
 xin_clk clk_cell CLK VDDD VSS sg13g2_buf_1
@@ -9,11 +9,12 @@ xin_lo lo_cell CMP_LO VDDD VSS sg13g2_buf_1
 xin_hi hi_cell CMP_HI VDDD VSS sg13g2_buf_1
 xin_mode mode_cell MODE VDDD VSS sg13g2_buf_1
 xin_reset reset_cell RESET_N VDDD VSS sg13g2_buf_1
+xin_stall stall_cell STALL VDDD VSS sg13g2_buf_1
 
 * logic
-aadc [%vd(clk_cell VSS) %vd(reset_cell VSS) %vd(mode_cell VSS) %vd(lo_cell VSS) %vd(hi_cell VSS)]
-+ [clk_d reset_d mode_d lo_d hi_d] fsm_adc
-alogic [clk_d reset_d mode_d lo_d hi_d] [en_d cmp_en_d settle_n_d] fsm_logic
+aadc [%vd(clk_cell VSS) %vd(reset_cell VSS) %vd(mode_cell VSS) %vd(lo_cell VSS) %vd(hi_cell VSS)
++ %vd(stall_cell VSS)] [clk_d reset_d mode_d lo_d hi_d stall_d] fsm_adc
+alogic [clk_d reset_d mode_d lo_d hi_d stall_d] [en_d cmp_en_d settle_n_d] fsm_logic
 adac [en_d cmp_en_d settle_n_d] [%vd(en_q VSS) %vd(cmp_en_q VSS) %vd(settle_n_q VSS)] fsm_dac
 
 * output cells

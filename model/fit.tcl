@@ -597,7 +597,8 @@ proc fit::report {model} {
 }
 
 # SPICE lines of the model: the amplifier, the load on XI and, for runs with the logic,
-# the stand-ins. Nodes: xi xo vdda en (analog); clk cmp_lo cmp_hi cmp_en_d en_d (digital).
+# the stand-ins. Nodes: xi xo vdda en (analog); clk cmp_lo cmp_hi cmp_en_d en_d stall_d
+# (digital).
 proc fit::amplifier_card {model} {
     set parameters {}
     foreach name {gm gout gin rfb cin cout cfb vq isat keep ion ioff} {
@@ -670,6 +671,17 @@ aclk_gate clk_raw clk clock_stage
 .model clock_stage $clock_gate\(rise_delay=[format %.6g [dict get $model clk_delay]] fall_delay=[format %.6g [dict get $model clk_delay]]\)
 .model level_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
 
+* clock-stop detector: a toggle on every CLK rise, and a level held for the trip time
+* (0.64 ms, clock_watch bench at typical) raises stall_d. The inertial delay drops every
+* level shorter than that, so only a stopped clock passes.
+awatch_toggle clk_enable clk clk_tie clk_tie watch_toggle watch_toggle_n watch_tff
+.model watch_tff d_tff(clk_delay=1n set_delay=1n reset_delay=1n ic=0 rise_delay=1n fall_delay=1n)
+awatch_a watch_toggle watch_late_a watch_timer
+awatch_b watch_toggle_n watch_late_b watch_timer
+.model watch_timer d_buffer(rise_delay=0.64m fall_delay=1n inertial_delay=true)
+awatch_stall \[watch_late_a watch_late_b\] stall_d watch_or
+.model watch_or d_or(rise_delay=1n fall_delay=1n)
+
 * EN to the amplifier's pin, with a kit cell's edge
 aen_bridge \[en_d\] \[en\] en_dac
 .model en_dac dac_bridge(out_low=0 out_high={vddh} out_undef={0.5*vddh} t_rise=1n t_fall=1n)
@@ -690,7 +702,7 @@ proc fit::logic_card {vvp {extra_inputs {}}} {
     return "
 areset_bridge \[reset_n mode\] \[reset_d mode_d\] pin_bridge
 .model pin_bridge adc_bridge(in_low={0.5*vddh} in_high={0.5*vddh} rise_delay=1n fall_delay=1n)
-alogic \[clk reset_d mode_d cmp_lo cmp_hi $extra_inputs\] \[en_d cmp_en_d settle_n_d\] fsm_logic
+alogic \[clk reset_d mode_d cmp_lo cmp_hi stall_d $extra_inputs\] \[en_d cmp_en_d settle_n_d\] fsm_logic
 .model fsm_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root $vvp]\"\] delay=2u
 aen_out \[en_d cmp_en_d\] \[en_v cmp_en_v\] unit_dac
 .model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)

@@ -6,7 +6,8 @@
 // and ON for NG + NG/16, checks CMP_LO at the end of every OFF and measures afresh every
 // 64th period. Every state has an exit: START and GROW give up after a bounded count, a
 // count under 64 holds the amplifier on, and each of these waits with the comparators off
-// before it starts again. Reset and MODE = 0 keep the amplifier on.
+// before it starts again. Reset and MODE = 0 keep the amplifier on, and so does STALL from
+// the clock-stop detector, after which the machine measures afresh.
 
 module duty_cycle_fsm (
     input  logic clk,
@@ -14,6 +15,7 @@ module duty_cycle_fsm (
     input  logic mode,
     input  logic cmp_lo,
     input  logic cmp_hi,
+    input  logic stall,
     output logic en,
     output logic cmp_en,
     output logic settle_n
@@ -61,6 +63,9 @@ module duty_cycle_fsm (
     logic       rst_n;
     logic [1:0] mode_sync;
     logic       mode_on;
+    logic       stall_pin;
+    logic [1:0] stall_sync;
+    logic       stale;
     logic       phase;
     logic       lo_seen;
     logic       hi_seen;
@@ -97,6 +102,17 @@ module duty_cycle_fsm (
         else mode_sync <= {mode_sync[0], mode};
 
     assign mode_on = mode_sync[1];
+
+    // STALL sets both flops at once, since no CLK edge may come while it is high, and its
+    // fall reaches the state machine through both of them. The pin is copied through
+    // always_comb for the same reason as RESET_N.
+    always_comb stall_pin = stall;
+
+    always_ff @(posedge clk or posedge stall_pin)
+        if (stall_pin) stall_sync <= '1;
+        else stall_sync <= {stall_sync[0], 1'b0};
+
+    assign stale = stall_sync[1];
 
     // Comparator catch flags
     always_ff @(posedge clk or negedge rst_n)
@@ -222,7 +238,9 @@ module duty_cycle_fsm (
                 state_next = IDLE;
         endcase
 
-        if (!mode_on) state_next = IDLE;
+        // A stopped clock leaves every count stale, so the machine waits in IDLE until
+        // STALL has fallen and then starts with a new measurement.
+        if (!mode_on || stale) state_next = IDLE;
     end
 
     // Registered outputs
@@ -262,14 +280,15 @@ module duty_cycle_fsm (
         end
 
     // MODE = 0 forces continuous operation at once, without waiting for a CLK edge,
-    // so that a host can always restart a crystal that has stopped with EN low.
+    // so that a host can always restart a crystal that has stopped with EN low. STALL
+    // does the same from the detector, because with no clock the register never changes.
     // SETTLE leaves active low through an inverting output cell, so it is high
     // at the operating point, where d_cosim drives every output low. The analog
     // blocks' DC solution needs their pseudo-resistors shorted there.
     // These are always_comb rather than assign because d_cosim under Icarus misses the
     // first value of an output that a continuous assignment takes from an input alone.
     always_comb begin
-        en = en_q || !mode;
+        en = en_q || !mode || stall;
         cmp_en = cmp_en_q && mode;
         settle_n = reset_n;
     end

@@ -5,8 +5,8 @@
 // its own, and counts every step that the state table does not allow: a wrong state
 // order, OFF and ON lengths off the measured ratio, a wrong end-of-OFF decision, a
 // re-measurement at another period than the 64th, a time-out or wait of the wrong length,
-// and CMP_EN high out of turn. At the rising edge of done it prints the failures and what
-// it has seen.
+// and CMP_EN high out of turn. STALL counts as MODE low. At the rising edge of done it
+// prints the failures and what it has seen.
 
 module duty_cycle_checker #(
     parameter PREFIX = ""
@@ -16,6 +16,7 @@ module duty_cycle_checker #(
     input logic       mode,
     input logic       cmp_lo,
     input logic       cmp_hi,
+    input logic       stall,
     input logic       done,
     input logic       en,
     input logic       cmp_en,
@@ -111,7 +112,7 @@ module duty_cycle_checker #(
     logic [CHECK_WINDOW-1:0] lo_window = '0;
     logic       leaving_off, leaving_on;
 
-    assign running = reset_n === 1'b1 && mode === 1'b1;
+    assign running = reset_n === 1'b1 && mode === 1'b1 && stall === 1'b0;
     assign settled = running && steady_cycles >= SETTLE_CYCLES;
     assign blanked = (cmp_en && !cmp_en_before) || quiet_cycles != 0;
     assign lo_seen = lo_cycles[SYNC_STAGES-1] && !blanked;
@@ -120,8 +121,8 @@ module duty_cycle_checker #(
     assign leaving_on = previous == ON && state != ON && state != IDLE;
 
     // Reset and mode
-    always @(negedge clk or negedge reset_n or negedge mode)
-        if (!reset_n || !mode) steady_cycles <= '0;
+    always @(negedge clk or negedge reset_n or negedge mode or posedge stall)
+        if (!reset_n || !mode || stall) steady_cycles <= '0;
         else if (steady_cycles < SETTLE_CYCLES) steady_cycles <= steady_cycles + 1'b1;
 
     always @(negedge clk)

@@ -9,6 +9,7 @@ module fsm_checked #(
     input  logic mode,
     input  logic cmp_lo,
     input  logic cmp_hi,
+    input  logic stall,
     input  logic done,
     output logic en,
     output logic cmp_en,
@@ -23,6 +24,7 @@ module fsm_checked #(
         .mode    (mode),
         .cmp_lo  (cmp_lo),
         .cmp_hi  (cmp_hi),
+        .stall   (stall),
         .en      (fsm_en),
         .cmp_en  (fsm_cmp_en),
         .settle_n(fsm_settle_n)
@@ -36,6 +38,7 @@ module fsm_checked #(
         .mode   (mode),
         .cmp_lo (cmp_lo),
         .cmp_hi (cmp_hi),
+        .stall  (stall),
         .done   (done),
         .en     (fsm_en),
         .cmp_en (fsm_cmp_en),

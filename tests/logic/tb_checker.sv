@@ -18,6 +18,7 @@ module tb_checker;
     logic cmp_lo = 1'b0;
     logic cmp_hi = 1'b0;
     logic done = 1'b0;
+    logic stall = 1'b0;
     wire  en, cmp_en, settle_n;
 
     fsm_checked #(
@@ -28,6 +29,7 @@ module tb_checker;
         .mode    (mode),
         .cmp_lo  (cmp_lo),
         .cmp_hi  (cmp_hi),
+        .stall   (stall),
         .done    (done),
         .en      (en),
         .cmp_en  (cmp_en),
@@ -45,7 +47,9 @@ module tb_checker;
     int misses = 0;
     int cycle = 0;
 
-    always #(PERIOD / 2.0) clk = ~clk;
+    bit clock_on = 1'b1;
+
+    always #(PERIOD / 2.0) if (clock_on) clk = ~clk;
 
     // Pulses of one comparator, centred on the XI peak. Within 1 mV of the threshold the
     // output chatters with three edges.
@@ -190,6 +194,22 @@ module tb_checker;
         cycles(3);
         reset_n = 1'b1;
         wait_state(OFF, 5000, "reset: OFF after a new measurement");
+        cycles(2000);
+
+        // Clock lost during OFF. STALL rises after the detector's trip time and falls
+        // just after the clock's first edge, and the state machine measures afresh.
+        wait_state(OFF, 5000, "lost clock: OFF");
+        cycles(50);
+        @(negedge clk);
+        clock_on = 1'b0;
+        #(0.64e6);
+        stall = 1'b1;
+        #(0.1e6);
+        clock_on = 1'b1;
+        @(posedge clk);
+        #20 stall = 1'b0;
+        wait_state(START, 5, "lost clock: START");
+        wait_state(OFF, 5000, "lost clock: OFF after a new measurement");
         cycles(2000);
 
         // A crystal that decays too fast for the count holds the amplifier on

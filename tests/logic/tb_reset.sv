@@ -10,6 +10,7 @@ module tb_reset;
     logic mode = 1'b0;
     logic cmp_lo = 1'b0;
     logic cmp_hi = 1'b0;
+    logic stall = 1'b0;
     wire  en, cmp_en, settle_n;
     wire  settle = !settle_n;
 
@@ -22,6 +23,7 @@ module tb_reset;
         .mode    (mode),
         .cmp_lo  (cmp_lo),
         .cmp_hi  (cmp_hi),
+        .stall   (stall),
         .en      (en),
         .cmp_en  (cmp_en),
         .settle_n(settle_n)
@@ -31,8 +33,8 @@ module tb_reset;
         logic [2:0] now;
         now = {$isunknown(en), $isunknown(cmp_en), $isunknown(settle)};
         if (now != '0)
-            $display("unknown output (en cmp_en settle = %b %b %b) %s, inputs %b%b%b",
-                     en, cmp_en, settle, where, mode, cmp_lo, cmp_hi);
+            $display("unknown output (en cmp_en settle = %b %b %b) %s, inputs %b%b%b%b",
+                     en, cmp_en, settle, where, mode, cmp_lo, cmp_hi, stall);
         unknown |= now;
         checks++;
     endtask
@@ -44,16 +46,16 @@ module tb_reset;
 
     initial begin
         // Asserted from power-up with no clock
-        for (int inputs = 0; inputs < 8; inputs++) begin
-            {mode, cmp_lo, cmp_hi} = inputs[2:0];
+        for (int inputs = 0; inputs < 16; inputs++) begin
+            {mode, cmp_lo, cmp_hi, stall} = inputs[3:0];
             reset_n = 1'b0;
             #10;
             sample("in reset, no clock");
         end
 
         // Clocked through reset and after it, inputs at both levels
-        for (int inputs = 0; inputs < 8; inputs++) begin
-            {mode, cmp_lo, cmp_hi} = inputs[2:0];
+        for (int inputs = 0; inputs < 16; inputs++) begin
+            {mode, cmp_lo, cmp_hi, stall} = inputs[3:0];
             reset_n = 1'b0;
             #10;
             sample("in reset");
@@ -74,6 +76,11 @@ module tb_reset;
             repeat (4) begin
                 tick();
                 sample("after a MODE change");
+            end
+            stall = ~stall;
+            repeat (4) begin
+                tick();
+                sample("after a STALL change");
             end
         end
 

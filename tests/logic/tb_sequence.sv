@@ -22,6 +22,11 @@ module tb_sequence;
     // The clock buffer must give edges down to 10 mV, a quarter of the lower threshold
     localparam real CLOCK_LOWEST = 10.0;
 
+    // The clock-stop detector's trip time after the last rising CLK edge (clock_watch bench,
+    // typical) and its release after the clock's first edge
+    localparam real TRIP = 0.64e6;
+    localparam real RELEASE = 20.0;
+
     localparam int IDLE = 0, START = 1, DECAY = 2, GROW = 3, OFF = 4, ON = 5, HOLD = 6, RETRY = 7;
 
     logic clk = 1'b0;
@@ -29,6 +34,7 @@ module tb_sequence;
     logic mode = 1'b0;
     logic cmp_lo = 1'b0;
     logic cmp_hi = 1'b0;
+    logic stall = 1'b0;
     wire  en, cmp_en, settle_n;
     wire  settle = !settle_n;
 
@@ -38,6 +44,7 @@ module tb_sequence;
         .mode    (mode),
         .cmp_lo  (cmp_lo),
         .cmp_hi  (cmp_hi),
+        .stall   (stall),
         .en      (en),
         .cmp_en  (cmp_en),
         .settle_n(settle_n)
@@ -58,8 +65,24 @@ module tb_sequence;
 
     int failures = 0;
     int cycle = 0;
+    bit clock_on = 1'b1;
+    int stalls = 0;
 
-    always #(PERIOD / 2.0) clk = ~clk;
+    always #(PERIOD / 2.0) if (clock_on) clk = ~clk;
+
+    // Clock-stop detector
+    always begin
+        fork : watch
+            #(TRIP) stall = 1'b1;
+            @(posedge clk);
+        join_any
+        disable watch;
+        if (stall) begin
+            stalls++;
+            @(clk);
+            #(RELEASE) stall = 1'b0;
+        end
+    end
 
     // Pulses of one comparator, centred on the XI peak. Within 1 mV of the threshold the
     // output chatters with three edges, as a slow comparator does on a grazing peak.
@@ -123,7 +146,9 @@ module tb_sequence;
 
     // State table, checked on every falling edge
     always @(negedge clk) begin
-        if (!reset_n || !mode || dut.state == IDLE || dut.state == HOLD || dut.state == ON
+        if (stall)
+            check(en === 1'b1, "EN high while STALL is high");
+        else if (!reset_n || !mode || dut.state == IDLE || dut.state == HOLD || dut.state == ON
             || dut.state == RETRY)
             check(en === 1'b1 && cmp_en === 1'b0, "continuous or ON outputs");
         else if (dut.state == START || dut.state == GROW)
@@ -164,6 +189,27 @@ module tb_sequence;
         reset_n = 1'b1;
         cycles(200);
         lowest = 1000.0;
+    endtask
+
+    // Stops the clock at a level, checks that EN is high within the trip time and stays
+    // high, starts it again and checks for a new measurement
+    task automatic lose_clock(input bit level, input int stopped, input string name);
+        if (level) @(posedge clk);
+        else @(negedge clk);
+        clock_on = 1'b0;
+        #(TRIP + 1000.0);
+        check(stall === 1'b1 && en === 1'b1, {name, ": STALL and EN high within the trip time"});
+        repeat (stopped) begin
+            #(PERIOD);
+            check(en === 1'b1, {name, ": EN high while the clock is lost"});
+        end
+        clock_on = 1'b1;
+        wait_state(START, 6, {name, ": START once the clock is back"});
+        check(stall === 1'b0, {name, ": STALL released"});
+        wait_state(DECAY, 5000, {name, ": DECAY of a new measurement"});
+        wait_state(OFF, 40000, {name, ": OFF after the new measurement"});
+        check_counts(name);
+        run_periods(2, name);
     endtask
 
     function automatic int crossing(input real tau);
@@ -278,6 +324,39 @@ module tb_sequence;
         check(en === 1'b1 && cmp_en === 1'b0 && settle === 1'b1, "reset: continuous at once");
         cycles(3);
         reset_n = 1'b1;
+
+        // Clock lost in OFF, in ON and in DECAY. The detector's model holds the amplitude,
+        // as a crystal that keeps its swing while the clock buffer stops would.
+        restart(80.0, DECAY_CYCLES, GROWTH_CYCLES);
+        mode = 1'b1;
+        wait_state(OFF, 40000, "clock lost in OFF: OFF reached");
+        cycles(200);
+        lose_clock(1'b0, 60, "clock lost in OFF");
+        wait_state(ON, 40000, "clock lost in ON: ON reached");
+        cycles(100);
+        lose_clock(1'b1, 60, "clock lost in ON");
+        restart(80.0, DECAY_CYCLES, GROWTH_CYCLES);
+        mode = 1'b1;
+        wait_state(DECAY, 5000, "clock lost in DECAY: DECAY reached");
+        cycles(300);
+        lose_clock(1'b0, 20, "clock lost in DECAY");
+        check(stalls == 3, "one STALL for each lost clock");
+
+        // A pause shorter than the trip time leaves STALL low, and OFF goes on where it
+        // stopped
+        wait_state(OFF, 20000, "short pause: OFF reached");
+        cycles(100);
+        @(negedge clk);
+        wait_cycles = dut.timer;
+        clock_on = 1'b0;
+        #(0.5 * TRIP);
+        check(stall === 1'b0 && en === 1'b0, "short pause: STALL and EN low");
+        clock_on = 1'b1;
+        @(posedge clk);
+        #1;
+        check(dut.state == OFF && dut.timer == wait_cycles - 1, "short pause: OFF goes on");
+        run_periods(2, "short pause");
+        check(stalls == 3, "short pause: no STALL");
 
         // ND under 64
         restart(80.0, 100.0, GROWTH_CYCLES);
