@@ -1,6 +1,6 @@
 # buntick
 
-buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on real-time-clock domain of a power-management chip, in IHP SG13G2. A subthreshold push-pull amplifier keeps the crystal oscillating from a 0.55 V rail. Two amplitude comparators and a small state machine measure how many crystal cycles the oscillation takes to decay between two amplitudes with the amplifier off and to grow back with it on, and then switch the amplifier on and off in that ratio. A self-biased squaring buffer and a Wilson level shifter deliver the clock as a 1.2 V square wave.
+buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on real-time-clock domain of a power-management chip, in IHP SG13G2. A subthreshold push-pull amplifier keeps the crystal oscillating from a 0.55 V rail. Two amplitude comparators and a small state machine measure how many crystal cycles the oscillation takes to decay between two amplitudes with the amplifier off and to grow back with it on, and then switch the amplifier on and off in that ratio. A self-biased squaring buffer and a Wilson level shifter deliver the clock as a 1.2 V square wave. A clock-stop detector turns the amplifier back on if the clock is ever lost while it is off.
 
 ```
              crystal (off chip)
@@ -10,8 +10,9 @@ buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on r
           +--C--| comparator_lo (40 mV) |--> CMP_LO   VDDH, CMP_EN, SETTLE
           +--C--| comparator_hi (60 mV) |--> CMP_HI
           +--C--| clock_buffer |--| level_shifter |--> CLK (1.2 V)
-                     VDDL              VDDL / VDDH
-   CLK, CMP_LO, CMP_HI, MODE, RESET_N --> duty_cycle_fsm (VDDD) --> EN, CMP_EN, SETTLE
+                     VDDL              VDDL / VDDH  |
+                                         CLK --| clock_watch |--> STALL   VDDH, IBIAS
+   CLK, CMP_LO, CMP_HI, STALL, MODE, RESET_N --> duty_cycle_fsm (VDDD) --> EN, CMP_EN, SETTLE
 ```
 
 ## Results
@@ -90,7 +91,7 @@ The state machine (`rtl/duty_cycle_fsm.sv`) runs on CLK. Reset and MODE = 0 hold
 
 | State | EN | CMP_EN | Leaves when |
 |---|---|---|---|
-| IDLE | 1 | 0 | at once, to START (held here by reset or MODE = 0) |
+| IDLE | 1 | 0 | at once, to START (held here by reset, MODE = 0 or STALL) |
 | START | 1 | 1 | CMP_HI is seen, to DECAY; no CMP_HI within 65,536 cycles, to RETRY |
 | DECAY | 0 | 1 | a cycle comes without CMP_LO, to GROW; ND counts the cycles between the thresholds |
 | GROW | 1 | 1 | CMP_HI is seen, to OFF, or to HOLD if ND or NG is under 64; no CMP_HI within 16,384 cycles, to RETRY |
@@ -100,6 +101,8 @@ The state machine (`rtl/duty_cycle_fsm.sv`) runs on CLK. Reset and MODE = 0 hold
 | RETRY | 1 | 0 | 262,144 cycles have passed, to START |
 
 Comparator events are ignored for 34 cycles after CMP_EN rises. The GROW bound is 2.7 times the slowest growth from 40 to 60 mV at the specification's least negative resistance (75 kOhm small-signal, about 60 kOhm between the thresholds).
+
+Since a state machine that runs on CLK cannot notice that CLK has stopped, a clock-stop detector (`cells/clock_watch.sp`) watches CLK on VDDH. Two 108 fF capacitors are recharged in turn by CLK's two levels and drained by about 90 pA from IBIAS, so a clock that stays at one level for about 0.6 ms lets one of them fall to the threshold of a NAND gate, and STALL rises. STALL forces EN high through an OR after the EN register, so the amplifier restarts the crystal without any CLK edge. It also sets a two-flop synchroniser that holds the state machine in IDLE, and when CLK returns, STALL falls within a few tens of nanoseconds and the machine starts a fresh measurement in START instead of finishing a stale OFF count.
 
 ## Pins
 
@@ -116,6 +119,7 @@ Comparator events are ignored for 34 cycles after CMP_EN rises. The GROW bound i
 | MODE | VDDH logic | 0 continuous, 1 duty-cycled |
 | RESET_N | VDDH logic | Asynchronous reset, continuous operation with SETTLE high |
 | CLK | 0 to VDDH | Clock output, 20 fF load |
+| STALL | 0 to VDDH | Clock-stop detector output into the state machine, high after about 0.6 ms without a CLK edge |
 
 ## Layout
 

@@ -123,6 +123,28 @@ The same conversion between each fit's own thresholds gives NG 1,441 and ND 4,39
 
 **Blanking and CHECK_LEAD from the comparators' settling.** The state machine ignored comparator events for 64 cycles (plus two for the synchroniser) after CMP_EN rose, and raised CMP_EN 128 cycles before the end of OFF, numbers chosen before the comparators existed. With the wells on TAIL the thresholds were still 4 to 15 mV low at the end of that blanking (Comparators, below), so no blanking of that length was enough. With the wells on VDDH every threshold is within 1 mV of its steady value 0.4 ms (13 cycles) after the rise at every corner, and within 2 mV from the rise. The blanking is now 32 cycles plus the synchroniser, 2.5 times that settling, and still hides the single pulse that the lower comparator's output stage can give 7 us after the rise. CMP_EN now rises 64 cycles before the end of OFF, which leaves 30 cycles for the blanking to end before the 16-cycle check window starts. The comparators draw about 29 nA from VDDH while enabled, so the shorter lead saves 64 cycles of that in every OFF, about 0.4 nW on average at an OFF of 5,000 cycles. The trip_enable bench measures the shifts at the end of the new blanking (34 cycles, 1.04 ms), and the model's stand-ins use the same blanking.
 
+## Clock-stop detector
+
+The state machine runs on CLK, and EN leaves it through a register, so a clock lost while EN is low (a dip of VDDL, a shock to the crystal) used to leave the amplifier off for good. From the OFF amplitudes of 40 to 60 mV the crystal then decays below the buffer's smallest input (0.4 to 2 mV) in about a second, and only MODE or RESET_N could restart it. `cells/clock_watch.sp` watches CLK on VDDH. TA is recharged to VDDH while CLK is high and TB while it is low, and the other one is drained meanwhile by a sink from NBIAS, twelve of amp_core's 0.5 by 20 um sink units in series, about 90 pA. Half a period takes about 13 mV off a 108 fF capacitor, so only a clock that stays at one level lets TA or TB run down to the threshold of a NAND gate, and STALL rises. SETTLE holds STALL low during reset. The trip time has to lie between about ten periods (0.3 ms), so that a start-up's missing edges cannot trip it, and a small part of the crystal's one-second decay.
+
+In the state machine STALL is ORed into EN after the register, as MODE is, so the amplifier comes on without a CLK edge. STALL also sets two flops at once, whose output holds the machine in IDLE until two CLK edges after STALL has fallen, and IDLE goes on to START. A clock that comes back therefore leads to a fresh measurement instead of the rest of a stale OFF count. The Icarus sequence testbench stops its clock in OFF, in ON and in DECAY, and checks that EN is high within the trip time and stays high, that START follows within a few cycles and that the new measurement reaches OFF with the right counts. A pause shorter than the trip time must leave STALL low and OFF going on where it stopped. The checker treats STALL as MODE low, and its own testbench loses the clock once during OFF. In the model decks a stand-in raises STALL 0.64 ms after the last CLK rise (a toggle flop and two inertial delays), with no analog node on CLK.
+
+The clock_watch bench drives CLK from a kit cell on VDDH, since the level shifter regenerates the buffer's slow edges anyway. The clock starts with the narrow and missing pulses of a start-up 80 us after SETTLE falls, runs 250 periods, stops low for 70 periods, runs 20 and stops high for 70. STALL drives the state machine's input cell. The figures below come from `signoff sim signoff/buntick.toml clock_watch --corner X --at vddh=Y` (commit 3fb92df, 2026-12-24, schematic).
+
+| Corner and VDDH | Trip | Release | False pulses | Power |
+|---|---|---|---|---|
+| typical, 1.20 V | 0.642 ms | 20 ns | 0 | 0.242 nW |
+| typical, 1.08 V | 0.573 ms | 30 ns | 0 | 0.206 nW |
+| typical, 1.32 V | 0.715 ms | 20 ns | 0 | 0.281 nW |
+| slow_cold, 1.08 V | 0.606 ms | 54 ns | 0 | 0.205 nW |
+| slow_cold, 1.32 V | stopped at 3.9 ms | | | |
+| fast_hot, 1.32 V | 0.557 ms | 11 ns | 0 | 0.370 nW |
+| fast_hot, 1.08 V | 0.446 ms | 20 ns | 0 | 0.271 nW |
+
+The trip is the longer of the two stops, from the last CLK rise, and the release the longest from the clock's first edge to STALL's fall, after power-up or after a stop. Each corner takes about 80 CPU-seconds.
+
+**"timestep too small" with the sink stack.** Most runs of the bench at reltol 1e-3 stopped with "timestep too small" on NBIAS, at a CLK edge or in a quiet stretch, with the level shifter or a kit cell driving CLK. With NBIAS from an ideal source the stop moved to TA, and with the stack replaced by an ideal 90 pA source the deck ran through, so the stack itself is the cause. A 50 or 200 fF capacitor on SINK, rshunt 1e12, vntol 1e-5, itl4 40, maxord 2, KLU and smaller maximum steps did not help. One 0.5 by 240 um device in place of the stack drew about three times the current (trip 0.23 ms at typical) and still stopped in three of five runs. The bench now runs at the configuration's reltol 1e-4 with abstol 0.1 pA and chgtol 1e-16 and a pulse source for the clock (a smooth tanh source stopped at these tolerances too), at which the three corners and four of the supply crossings run through. slow_cold at 1.32 V still stops. Since the macro carries the same stack, the whole-circuit benches may meet the same stop.
+
 ## Comparators
 
 **Hysteresis made ngspice stop.** Six forms of hysteresis were tried after the current-starved stage: a feedback capacitor on its output, a switched 2 nA pull-up, capacitors from the first or second inverter back to either input, a slowed copy of the first inverter and a transistor latch. Each made some mismatch samples stop with "timestep too small", from 0.4% to 90% of runs, where a fast edge couples into a nanoamp node. Without hysteresis none of about 350 runs stopped, and OUT still gives one clean pulse per cycle in simulation. The comparators therefore have no hysteresis yet, which leaves noise chatter near threshold to the state machine's catch flags. This is listed in `signoff/pending`.
