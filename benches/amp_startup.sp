@@ -34,11 +34,14 @@ c0 xi xo 1.5p
 cxi xi 0 6p
 cxo xo 0 6p
 
-.option method=gear
+* With the clock-stop detector's sink stack on IBIAS the deck stopped with "timestep too
+* small" on IBIAS at 0.27 ms (typical) and 0.22 ms (fast_hot). A 2 us maximum step with
+* these tolerances runs it through.
+.option method=gear abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
 save v(xi) v(xo) v(settle) v(ibias)
-tran 1u 40m 0 20u uic
+tran 1u 40m 0 2u uic
 
 * final level from the last 5 ms; settled once XI stays within 5 mV of it
 meas tran xi_final avg v(xi) from=35m to=40m
