@@ -93,13 +93,27 @@ if trip_high_ms gt trip_low_ms
   let trip_ms = trip_high_ms
 end
 
-* release: from the first CLK edge after each stop, and the first one of all, to STALL's fall
+* release: from the first CLK edge after each stop, and the first one of all, to STALL's
+* fall. A STALL that was already low counts as no wait, and one that never falls as the
+* rest of the run.
+let stall_fall = (s[0,$&m] - s[1,$&k]) gt 0.5
+let s_late = s[1,$&k]
+let t_end = vecmax(t)
 meas tran back_first when v(clk)=vh cross=1 td=20u
 meas tran back_low when v(clk)=vh cross=1 td=t_run_low
 meas tran back_high when v(clk)=vh cross=1 td=t_run_high
-meas tran free_first when v(stall)=vh fall=1 td=20u
-meas tran free_low when v(stall)=vh fall=1 td=t_run_low
-meas tran free_high when v(stall)=vh fall=1 td=t_run_high
+let free_first = vecmin(t + 1 - stall_fall * (t gt 20u))
+let free_low = vecmin(t + 1 - stall_fall * (t gt t_run_low))
+let free_high = vecmin(t + 1 - stall_fall * (t gt t_run_high))
+if free_first gt t_end
+  let free_first = back_first + (t_end - back_first) * vecmax(s_late * (t gt back_first))
+end
+if free_low gt t_end
+  let free_low = back_low + (t_end - back_low) * vecmax(s_late * (t gt back_low))
+end
+if free_high gt t_end
+  let free_high = back_high + (t_end - back_high) * vecmax(s_late * (t gt back_high))
+end
 let release_first_us = 1e6 * (free_first - back_first)
 let release_low_us = 1e6 * (free_low - back_low)
 let release_high_us = 1e6 * (free_high - back_high)
