@@ -143,6 +143,8 @@ The clock_watch bench drives CLK from a kit cell on VDDH, since the level shifte
 
 The trip is the longer of the two stops, from the last CLK rise, and the release the longest from the clock's first edge to STALL's fall, after power-up or after a stop. Each corner takes about 80 CPU-seconds.
 
+The planted fault `clock_watch_precharge_phase` gates TB's precharge device from clkb, as TA's is, so nothing drains TB while CLK stays high. With it the bench reads a trip of 2.14 ms at typical, the whole 70-period stop, against at most 1.5 ms (hand run of the generated deck). The same hand run at fast_hot stopped with "timestep too small" on NBIAS at 3.9 ms and printed no figure, which fails the row as well but not for the fault's reason.
+
 **"timestep too small" with the sink stack.** Most runs of the bench at reltol 1e-3 stopped with "timestep too small" on NBIAS, at a CLK edge or in a quiet stretch, with the level shifter or a kit cell driving CLK. With NBIAS from an ideal source the stop moved to TA, and with the stack replaced by an ideal 90 pA source the deck ran through, so the stack itself is the cause. A 50 or 200 fF capacitor on SINK, rshunt 1e12, vntol 1e-5, itl4 40, maxord 2, KLU and smaller maximum steps did not help. One 0.5 by 240 um device in place of the stack drew about three times the current (trip 0.23 ms at typical) and still stopped in three of five runs. The bench now runs at the configuration's reltol 1e-4 with abstol 0.1 pA and chgtol 1e-16 and a pulse source for the clock (a smooth tanh source stopped at these tolerances too), at which the three corners and four of the supply crossings run through. slow_cold at 1.32 V still stops. Since the macro carries the same stack, the whole-circuit benches may meet the same stop.
 
 **The whole circuit with the detector.** A sign-off run of commit 08db148 (`signoff run signoff/buntick.toml -j 2`, 2026-12-24, amp_core extracted, every other block schematic) was stopped after 44 minutes, during the clock_duty samples, so clock_duty, coupling, trip_enable, clock_watch and the faults did not run in it. The oscillator bench ran at every corner. Its power reads 19.88, 15.65 and 49.32 nW at typical, slow_cold and fast_hot, of which VDDH is 10.14, 7.28 and 31.65 nW against 9.79, 7.01 and 31.12 nW without the detector. Frequency (32773.6, 32776.7 and 32775.6 Hz), growth (1.86, 1.99 and 1.88%) and duty (50.3, 51.0 and 48.1%) hardly moved. buffer_startup (0.116, 0.120 and 0.116 ms), legs, startup (86.0 ms at typical) and duty_cycled (29.79%) gave their earlier figures, and the logic bench reported no failures. rneg at typical and amp_startup at typical and fast_hot stopped with "timestep too small" on IBIAS. amp_startup now runs with a 2 us maximum step, abstol 0.1 pA and chgtol 1e-16, and settles in 0.31, 0.46 and 0.32 ms (hand runs of the generated decks, slow_cold 0.39 ms before, since the detector's gates add to what IBIAS charges). rneg at typical still stops in its 20 ms transient operating point with those tolerances, with a 0.2 us step there and with Gear (hand runs of the generated deck), so its row is in `signoff/pending` with the slow_cold and fast_hot figures (-156.3 and -143.1 kOhm). The stability bench, whose operating point comes from the same kind of transient, stopped the same way at typical (margins 78.5 and 91.2 deg at slow_cold, 77.9 and 112.4 deg at fast_hot), and no fix was tried for it. The state machine's flow met timing with 0.247 ns (slow) and 0.106 ns (fast) of hold slack and no routing violations, with STALL's paths false as RESET_N's and MODE's are.
