@@ -19,7 +19,7 @@ xcb TB VSS cap_cmim w=8.5u l=8.5u $ as xca
 * sink
 * Twelve of amp_core's 0.5 by 20 um sink units in series on NBIAS give about 90 pA, which
 * sets both the trip time and the detector's supply current (0.1 nW at 1.2 V).
-xsk1 SINK NBIAS SK1 VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sink unit
+xsk1 STK NBIAS SK1 VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sink unit
 xsk2 SK1 NBIAS SK2 VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sink unit
 xsk3 SK2 NBIAS SK3 VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sink unit
 xsk4 SK3 NBIAS SK4 VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sink unit
@@ -31,6 +31,15 @@ xsk9 SK8 NBIAS SK9 VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1
 xsk10 SK9 NBIAS SK10 VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sink unit
 xsk11 SK10 NBIAS SK11 VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sink unit
 xsk12 SK11 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sink unit
+
+* stall hold
+* Once STALL is decided, SINK is cleared to VSS and the stack is fed from VDDH instead, so
+* the stack never sits at zero current with its drain on a drained capacitor. In that state
+* every bench with a still CLK (rneg, stability, amp_startup) stopped with "timestep too
+* small" on the 17 MOhm NBIAS. The clear also gives the trip hysteresis.
+xsw SINK G2 STK VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, passes the sink while CLK runs
+xkp STK G2 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, feeds the stack after a trip
+xclr SINK G3 VSS VSS sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so that the first edge after a stop takes little off the other capacitor
 
 * NAND of TA and TB, high once either has run down
 xgp1 G1 TA VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, its input ramps slowly only once, at a trip
