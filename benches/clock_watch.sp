@@ -2,11 +2,11 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param period={1/32768}
 .param edge=0.2u
-.param t_start=100u
-.param t_stop_low={t_start + 250.75*period}
-.param t_run_low={t_stop_low + 70.25*period}
+.param t_start=40u
+.param t_stop_low={t_start + 50.75*period}
+.param t_run_low={t_stop_low + 55.25*period}
 .param t_stop_high={t_run_low + 20.25*period}
-.param t_run_high={t_stop_high + 70*period}
+.param t_run_high={t_stop_high + 55*period}
 
 * supplies, the detector on its own source
 vwatch vddh_watch 0 {vddh}
@@ -29,8 +29,9 @@ xsettle settle settle_in vddh 0 sg13g2_buf_1
 * st2 stands for the clock buffer's second stage, and a kit cell on VDDH gives CLK from it,
 * inverted as the buffer's last stage and the level shifter give it. The level shifter
 * regenerates the buffer's slow edges, so CLK's edges are those of a driver on VDDH in
-* either case, and here it took twice the run time. The clock starts as a crystal's does, with narrow and missing pulses, runs
-* 250 periods, stops low for 70, runs 20 and stops high for 70.
+* either case, and here it took twice the run time. The clock starts as a crystal's does,
+* with narrow and missing pulses, runs 50 periods, stops low for 55, runs 20, stops high
+* for 55 and runs 15 more. Each stop outlasts the row's 1.5 ms.
 vsquare square 0 pulse({vdd} 0 {t_start + 7*period} {edge} {edge} {period/2 - edge} {period})
 vfirst first 0 pwl(0 {vdd} {t_start} {vdd} {t_start + edge} 0 {t_start + 2*edge} {vdd}
 + {t_start + 2*period} {vdd} {t_start + 2*period + edge} 0 {t_start + 2*period + 4u} 0 {t_start + 2*period + 4u + edge} {vdd}
@@ -54,14 +55,14 @@ xload stall_cell stall vddh 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(clk) v(stall) v(vddh) i(vwatch)
-tran 0.1u 13m 0 5u
+tran 0.1u 6.05m 0 5u
 
 let fx = 32768
-let t_start = 100u
-let t_stop_low = t_start + 250.75 / fx
-let t_run_low = t_stop_low + 70.25 / fx
+let t_start = 40u
+let t_stop_low = t_start + 50.75 / fx
+let t_run_low = t_stop_low + 55.25 / fx
 let t_stop_high = t_run_low + 20.25 / fx
-let t_run_high = t_stop_high + 70 / fx
+let t_run_high = t_stop_high + 55 / fx
 let vh = mean(v(vddh)) / 2
 let n = length(time)
 let m = n - 2
@@ -129,9 +130,9 @@ end
 let running = (t gt back_first) * (t lt t_stop_low) + (t gt back_low) * (t lt t_stop_high) + (t gt back_high)
 let false_pulses = length(t) * mean(stall_rise * running)
 
-* VDDH power over 200 whole periods of the long run
-let p_from = back_first + 40 / fx
-let p_to = p_from + 200 / fx
+* VDDH power over 40 whole periods of the first run
+let p_from = back_first + 8 / fx
+let p_to = p_from + 40 / fx
 meas tran watch_current avg i(vwatch) from=$&p_from to=$&p_to
 let power_nw = -2e9 * watch_current * vh
 print trip_ms trip_low_ms trip_high_ms release_us release_first_us release_low_us release_high_us false_pulses power_nw

@@ -36,9 +36,11 @@ xsk12 SK11 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd
 * Once STALL is decided, SINK is cleared to VSS and the stack is fed from VDDH instead, so
 * the stack never sits at zero current with its drain on a drained capacitor. In that state
 * every bench with a still CLK (rneg, stability, amp_startup) stopped with "timestep too
-* small" on the 17 MOhm NBIAS. The clear also gives the trip hysteresis.
-xsw SINK G2 STK VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, passes the sink while CLK runs
-xkp STK G2 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, feeds the stack after a trip
+* small" on the 17 MOhm NBIAS. The clear also gives the trip hysteresis. The switch and
+* the feed take G4, the end of the chain, so that the clear acts first; from G2 the sink
+* let go of TA as soon as G1 moved, and TA stopped at the NAND's threshold at fast_hot.
+xsw SINK G4 STK VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, passes the sink while CLK runs
+xkp STK G4 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, feeds the stack after a trip
 xclr SINK G3 VSS VSS sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so that the first edge after a stop takes little off the other capacitor
 
 * NAND of TA and TB, high once either has run down
