@@ -38,13 +38,12 @@ xsk12 SK11 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd
 * every bench with a still CLK (rneg, stability, amp_startup) stopped with "timestep too
 * small" on the 17 MOhm NBIAS. The clear also gives the trip hysteresis. The switch and
 * the feed take G4, the end of the chain, so that the clear acts first.
-* The clear's length is a compromise. At 20 um it lost to the closing switch at fast_hot
-* and 1.08 V, and TB stopped at the NAND's threshold without a trip. At 1 um it drained the
-* freshly charged capacitor at the first edge after a stop before the chain could let go,
-* and STALL stayed high with CLK running.
+* G4's pull-down is long, so that G4 lets go of the switch only once G3 has risen far
+* enough for the clear to win. With a minimum inverter there the switch closed first at
+* fast_hot and 1.08 V, and TB stopped at the NAND's threshold without a trip.
 xsw SINK G4 STK VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, passes the sink while CLK runs
 xkp STK G4 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, feeds the stack after a trip
-xclr SINK G3 VSS VSS sg13_hv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, between the two failures above
+xclr SINK G3 VSS VSS sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so that the first edge after a stop takes little off the other capacitor
 
 * NAND of TA and TB, high once either has run down
 xgp1 G1 TA VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, its input ramps slowly only once, at a trip
@@ -58,7 +57,7 @@ xi1n G2 G1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1
 xi2p G3 G2 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 xi2n G3 G2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 xi3p G4 G3 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
-xi3n G4 G3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+xi3n G4 G3 VSS VSS sg13_hv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, see the stall hold
 
 * output, a NOR of G4 and SETTLE
 * SETTLE holds STALL low while the macro is in reset, when the state machine keeps the
