@@ -102,7 +102,7 @@ The state machine (`rtl/duty_cycle_fsm.sv`) runs on CLK. Reset and MODE = 0 hold
 
 Comparator events are ignored for 34 cycles after CMP_EN rises. The GROW bound is 2.7 times the slowest growth from 40 to 60 mV at the specification's least negative resistance (75 kOhm small-signal, about 60 kOhm between the thresholds).
 
-Since a state machine that runs on CLK cannot notice that CLK has stopped, a clock-stop detector (`cells/clock_watch.sp`) watches CLK on VDDH. Two 108 fF capacitors are recharged in turn by CLK's two levels and drained by about 90 pA from IBIAS, so a clock that stays at one level for about 0.6 ms lets one of them fall to the threshold of a NAND gate, and STALL rises. STALL forces EN high through an OR after the EN register, so the amplifier restarts the crystal without any CLK edge. It also sets a two-flop synchroniser that holds the state machine in IDLE, and when CLK returns, STALL falls within a few tens of nanoseconds and the machine starts a fresh measurement in START instead of finishing a stale OFF count.
+Since a state machine that runs on CLK cannot notice that CLK has stopped, a clock-stop detector (`cells/clock_watch.sp`) watches CLK on VDDH. Two 108 fF capacitors are recharged in turn by CLK's two levels and drained by about 90 pA from IBIAS, so a clock that stays at one level for about 0.6 ms lets one of them fall to the threshold of a NAND gate, and STALL rises. The trip then clears the drained capacitor to VSS and feeds the sink from VDDH, which gives the trip hysteresis and keeps the sink from resting at zero current on IBIAS. STALL forces EN high through an OR after the EN register, so the amplifier restarts the crystal without any CLK edge. It also sets a two-flop synchroniser that holds the state machine in IDLE, and when CLK returns, STALL falls within a few tens of nanoseconds and the machine starts a fresh measurement in START instead of finishing a stale OFF count.
 
 ## Pins
 
