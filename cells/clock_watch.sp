@@ -41,11 +41,8 @@ xsk12 SK11 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd
 * G4's pull-down is long, so that G4 lets go of the switch only once G3 has risen far
 * enough for the clear to win. With a minimum inverter there the switch closed first at
 * fast_hot and 1.08 V, and TB stopped at the NAND's threshold without a trip.
-* The stack's drain moves slowly at a trip. A 0.55 V step within nanoseconds there stopped
-* amp_startup at the detector's trip with "timestep too small" on IBIAS.
 xsw SINK G4 STK VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, passes the sink while CLK runs
-xkp STK G4 VDDH VDDH sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so that STK rises over a microsecond
-xcstk STK VSS cap_cmim w=5.8u l=5.8u $ 50 fF, takes the switch's gate kick off the stack's drain
+xkp STK G4 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, feeds the stack after a trip
 xclr SINK G3 VSS VSS sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, so that the first edge after a stop takes little off the other capacitor
 
 * NAND of TA and TB, high once either has run down
