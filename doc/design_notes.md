@@ -147,7 +147,7 @@ The planted fault `clock_watch_precharge_phase` gates TA's precharge device from
 
 **"timestep too small" with the sink stack.** The first detector's stack drained TA or TB to VSS after a trip and then sat at zero current, its drain on the drained capacitor and its gates on NBIAS. Every bench with a still CLK then stopped with "timestep too small" on IBIAS or NBIAS (rneg and stability at typical, amp_startup at typical and fast_hot), and the clock_watch bench stopped at some corners. The last node voltages of the failed rneg runs were NaN throughout the detector. With the stack replaced by an ideal 90 pA source, or with its gates behind an ideal 10 MOhm resistor, the rneg deck ran in 3 CPU-seconds, but a MOS pseudo-resistor, a 10 MOhm rhigh resistor, a narrower 4-unit stack and an always-off keeper on SINK each still stopped one of rneg at typical or slow_cold or clock_watch at typical. The detector now clears SINK to VSS through a long NMOS once G3 rises and feeds the stack from VDDH through a PMOS instead, with the switch between SINK and the stack opened at the same time. The stack then carries its current in saturation in every state. The switch and the feed take G4, the end of the chain, so that the clear acts first. Taken from G2, they let go of TA as soon as G1 moved, and at fast_hot TA stopped at the NAND's threshold without a trip. The clear also gives the trip hysteresis. With G4 from a minimum inverter the switch still opened before a 20 um clear won at fast_hot and 1.08 V, and TB stopped at the NAND's threshold without a trip. A 1 um clear then drained the freshly charged capacitor at the first edge after a stop before the chain could let go, so STALL stayed high with CLK running, and a 5 um clear served the clock_watch runs but stopped the stability bench at slow_cold with "timestep too small" on IBIAS (hand runs of the generated decks). The clear is therefore 20 um long again and the last inverter's pull-down 5 um, so G4 opens the switch only once G3 is well up. A feed from an NMOS follower on G3, which would hold the stack's drain near its running level, stopped two of four crossing runs at once and was not kept. These stops come and go with small changes anywhere in the detector, so a later change to it has to be run through rneg, stability and clock_watch at every corner again.
 
-**The whole circuit with the detector.** A sign-off run of commit 08db148 (`signoff run signoff/buntick.toml -j 2`, 2026-12-24, amp_core extracted, every other block schematic) was stopped after 44 minutes, during the clock_duty samples, so clock_duty, coupling, trip_enable, clock_watch and the faults did not run in it. The oscillator bench ran at every corner. Its power reads 19.88, 15.65 and 49.32 nW at typical, slow_cold and fast_hot, of which VDDH is 10.14, 7.28 and 31.65 nW against 9.79, 7.01 and 31.12 nW without the detector. Frequency (32773.6, 32776.7 and 32775.6 Hz), growth (1.86, 1.99 and 1.88%) and duty (50.3, 51.0 and 48.1%) hardly moved. buffer_startup (0.116, 0.120 and 0.116 ms), legs, startup (86.0 ms at typical) and duty_cycled (29.79%) gave their earlier figures, and the logic bench reported no failures. rneg at typical and amp_startup at typical and fast_hot stopped with "timestep too small" on IBIAS. amp_startup now runs with a 2 us maximum step, abstol 0.1 pA and chgtol 1e-16, and settles in 0.31, 0.46 and 0.32 ms (hand runs of the generated decks, slow_cold 0.39 ms before, since the detector's gates add to what IBIAS charges). rneg at typical still stops in its 20 ms transient operating point with those tolerances, with a 0.2 us step there and with Gear (hand runs of the generated deck), so its row is in `signoff/pending` with the slow_cold and fast_hot figures (-156.3 and -143.1 kOhm). The stability bench, whose operating point comes from the same kind of transient, stopped the same way at typical (margins 78.5 and 91.2 deg at slow_cold, 77.9 and 112.4 deg at fast_hot), and no fix was tried for it. The state machine's flow met timing with 0.247 ns (slow) and 0.106 ns (fast) of hold slack and no routing violations, with STALL's paths false as RESET_N's and MODE's are. With the stall hold (commit 3871a02, schematic detector, amp_core extracted, `signoff sim signoff/buntick.toml rneg` and `stability` at every corner, 2026-12-24), rneg reads -145.38, -156.32 and -143.48 kOhm at typical, slow_cold and fast_hot in about 10 CPU-seconds for all three, and the stability margins are 78.1, 78.5 and 77.9 deg for the amplifier and 94.4, 91.2 and 112.3 deg for the buffer (13 CPU-seconds for all three), so the negative_resistance row is no longer pending. amp_startup with its earlier settings (20 us steps, default tolerances) still stopped at typical and fast_hot with the stall hold of commit a2f7020, so it keeps the tighter ones. With them and commit 3871a02 it settles in 0.461 ms at slow_cold, but stops with "timestep too small" on IBIAS at typical at 0.88 ms and at fast_hot at 69 us. In that bench the clock buffer gives one edge during start-up and CLK then stays still, so the detector trips about 0.6 ms later, which is where the typical run stops. Four changes were tried in hand runs of the generated decks. G4 from a minimum inverter and a detector without the feed stopped at the same time. 50 fF on the stack's drain ran typical (0.314 ms) and stopped fast_hot at 0.15 ms. 50 fF with a 20 um long feed ran both (0.314 and 0.322 ms), but then rneg at typical and the clock_watch bench at typical and slow_cold stopped (commit ba986d0, reverted). The amplifier_bias_startup row is therefore in `signoff/pending` with the slow_cold figure.
+**The whole circuit with the detector.** A sign-off run of commit 08db148 (`signoff run signoff/buntick.toml -j 2`, 2026-12-24, amp_core extracted, every other block schematic) was stopped after 44 minutes, during the clock_duty samples, so clock_duty, coupling, trip_enable, clock_watch and the faults did not run in it. The oscillator bench ran at every corner. Its power reads 19.88, 15.65 and 49.32 nW at typical, slow_cold and fast_hot, of which VDDH is 10.14, 7.28 and 31.65 nW against 9.79, 7.01 and 31.12 nW without the detector. Frequency (32773.6, 32776.7 and 32775.6 Hz), growth (1.86, 1.99 and 1.88%) and duty (50.3, 51.0 and 48.1%) hardly moved. buffer_startup (0.116, 0.120 and 0.116 ms), legs, startup (86.0 ms at typical) and duty_cycled (29.79%) gave their earlier figures, and the logic bench reported no failures. rneg at typical and amp_startup at typical and fast_hot stopped with "timestep too small" on IBIAS. amp_startup now runs with a 2 us maximum step, abstol 0.1 pA and chgtol 1e-16, and settles in 0.31, 0.46 and 0.32 ms (hand runs of the generated decks, slow_cold 0.39 ms before, since the detector's gates add to what IBIAS charges). rneg at typical still stops in its 20 ms transient operating point with those tolerances, with a 0.2 us step there and with Gear (hand runs of the generated deck), so its row is in `signoff/pending` with the slow_cold and fast_hot figures (-156.3 and -143.1 kOhm). The stability bench, whose operating point comes from the same kind of transient, stopped the same way at typical (margins 78.5 and 91.2 deg at slow_cold, 77.9 and 112.4 deg at fast_hot), and no fix was tried for it. The state machine's flow met timing with 0.247 ns (slow) and 0.106 ns (fast) of hold slack and no routing violations, with STALL's paths false as RESET_N's and MODE's are. With the stall hold (commit 3871a02, schematic detector, amp_core extracted, `signoff sim signoff/buntick.toml rneg` and `stability` at every corner, 2026-12-24), rneg reads -145.38, -156.32 and -143.48 kOhm at typical, slow_cold and fast_hot in about 10 CPU-seconds for all three, and the stability margins are 78.1, 78.5 and 77.9 deg for the amplifier and 94.4, 91.2 and 112.3 deg for the buffer (13 CPU-seconds for all three), so the negative_resistance row is no longer pending. amp_startup with its earlier settings (20 us steps, default tolerances) still stopped at typical and fast_hot with the stall hold of commit a2f7020, so it keeps the tighter ones. With them and commit 3871a02 it settles in 0.461 ms at slow_cold, but stops with "timestep too small" on IBIAS at typical at 0.88 ms and at fast_hot at 69 us. In that bench the clock buffer gives one edge during start-up and CLK then stays still, so the detector trips about 0.6 ms later, which is where the typical run stops. Four changes were tried in hand runs of the generated decks. G4 from a minimum inverter and a detector without the feed stopped at the same time. 50 fF on the stack's drain ran typical (0.314 ms) and stopped fast_hot at 0.15 ms. 50 fF with a 20 um long feed ran both (0.314 and 0.322 ms), but then rneg at typical and the clock_watch bench at typical and slow_cold stopped (commit ba986d0, reverted). The amplifier_bias_startup row is therefore in `signoff/pending` with the slow_cold figure. With commit 3871a02 the oscillator bench at typical (`signoff sim signoff/buntick.toml oscillator --corner typical`, 411 CPU-seconds) reads 19.88 nW, of which VDDH is 10.14 nW, 32773.7 Hz, 1.86% growth and 50.3% duty, the figures of the first cut, and the trip_enable bench gives its earlier shifts at every corner. The oscillator at slow_cold and fast_hot, clock_duty and reenable were not run again with the stall hold.
 
 ## Comparators
 
