@@ -26,7 +26,7 @@ vcode0 code0_src 0 pwl(0 0 10u {vddh})
 rcode0 code0_src code0 10k
 vcmp_en cmp_en 0 0
 
-xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi stall vdda vddl vddh 0 buntick
+xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi vdda vddl vddh 0 buntick
 cload clk 0 20f
 
 * crystal shunt and pin loads; the motional branch carries no DC
@@ -34,14 +34,14 @@ c0 xi xo 1.5p
 cxi xi 0 6p
 cxo xo 0 6p
 
-* With the clock-stop detector's sink stack on IBIAS the deck stopped with "timestep too
-* small" on IBIAS at 0.27 ms (typical) and 0.22 ms (fast_hot). A 2 us maximum step with
-* these tolerances runs it through.
+* With the compensated amp_core and the revised clock buffer together the deck stopped at
+* typical with "timestep too small" on IBIAS at 0.23 ms, also with abstol 0.1 pA and
+* chgtol 1e-16 alone. Steps of at most 5 us with those tolerances run every corner.
 .option method=gear abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
 save v(xi) v(xo) v(settle) v(ibias)
-tran 1u 40m 0 2u uic
+tran 1u 40m 0 5u uic
 
 * final level from the last 5 ms; settled once XI stays within 5 mV of it
 meas tran xi_final avg v(xi) from=35m to=40m

@@ -32,7 +32,7 @@ xen en en_in vddh 0 sg13g2_buf_1
 * crystal near 50 mV on XI
 xq xi xo 0 crystal imot=90n
 
-xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi stall vdda vddl vddh 0 buntick
+xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi vdda vddl vddh 0 buntick
 xload clk_load clk vddh 0 sg13g2_buf_1
 cw_clk clk 0 10f
 

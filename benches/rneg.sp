@@ -21,7 +21,7 @@ vcmp_en cmp_en 0 0
 vsettle settle 0 0
 
 * whole macro, so the comparator and buffer inputs load XI
-xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi stall vdda vddl vddh 0 buntick
+xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi vdda vddl vddh 0 buntick
 cload clk 0 20f
 
 * crystal shunt and pin loads, motional branch removed

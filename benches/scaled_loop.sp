@@ -31,8 +31,9 @@ rmode mode_src mode 10k
 .param imot={vdd < 0.525 ? 276n : (vdd > 0.575 ? 479n : 401n)}
 xq xi xo 0 crystal imot={imot} scale=20
 
-xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi stall vdda vddl vddh 0 buntick
-xfsm clk cmp_lo cmp_hi mode reset_n stall en cmp_en settle vddd 0 fsm_cosim
+xdut xi xo ibias code2 code1 code0 en cmp_en settle clk cmp_lo cmp_hi vdda vddl vddh 0 buntick
+* STALL held low: the clock-stop detector is not yet joined to the macro
+xfsm clk cmp_lo cmp_hi mode reset_n 0 en cmp_en settle vddd 0 fsm_cosim
 
 * CLK into one clock-tree root cell and its wire
 xload clk_load clk vddh 0 sg13g2_buf_1

@@ -119,7 +119,6 @@ xcmp_hi xi cmp_hi cmp_en settle ibias vddh 0 comparator_hi
 xstages xi gp st1 st2 clk_low ibias vddl 0 clock_buffer_stages
 xbias gp_return st1 st2 ibias settle vddl 0 clock_buffer_bias
 xshift clk_low clk vddl vddh 0 level_shifter
-xwatch clk stall settle ibias vddh 0 clock_watch
 cload clk 0 20f
 
 * crystal shunt and pin loads

@@ -1,6 +1,6 @@
 # buntick
 
-buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on real-time-clock domain of a power-management chip, in IHP SG13G2. A subthreshold push-pull amplifier keeps the crystal oscillating from a 0.55 V rail. Two amplitude comparators and a small state machine measure how many crystal cycles the oscillation takes to decay between two amplitudes with the amplifier off and to grow back with it on, and then switch the amplifier on and off in that ratio. A self-biased squaring buffer and a Wilson level shifter deliver the clock as a 1.2 V square wave. A clock-stop detector turns the amplifier back on if the clock is ever lost while it is off.
+buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on real-time-clock domain of a power-management chip, in IHP SG13G2. A subthreshold push-pull amplifier keeps the crystal oscillating from a 0.55 V rail. Two amplitude comparators and a small state machine measure how many crystal cycles the oscillation takes to decay between two amplitudes with the amplifier off and to grow back with it on, and then switch the amplifier on and off in that ratio. A self-biased squaring buffer and a Wilson level shifter deliver the clock as a 1.2 V square wave. A clock-stop detector, built and benched as its own block but not yet joined to the macro, is to turn the amplifier back on if the clock is ever lost while it is off.
 
 ```
              crystal (off chip)
@@ -11,7 +11,7 @@ buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on r
           +--C--| comparator_hi (60 mV) |--> CMP_HI
           +--C--| clock_buffer |--| level_shifter |--> CLK (1.2 V)
                      VDDL              VDDL / VDDH  |
-                                         CLK --| clock_watch |--> STALL   VDDH, IBIAS
+                                         CLK --| clock_watch |--> STALL   VDDH, IBIAS (not yet in buntick)
    CLK, CMP_LO, CMP_HI, STALL, MODE, RESET_N --> duty_cycle_fsm (VDDD) --> EN, CMP_EN, SETTLE
 ```
 
@@ -106,6 +106,8 @@ Comparator events are ignored for 34 cycles after CMP_EN rises. The GROW bound i
 
 Since a state machine that runs on CLK cannot notice that CLK has stopped, a clock-stop detector (`cells/clock_watch.sp`) watches CLK on VDDH. Two 108 fF capacitors are recharged in turn by CLK's two levels and drained by about 90 pA from IBIAS, so a clock that stays at one level for about 0.6 ms lets one of them fall to the threshold of a NAND gate, and STALL rises. The trip then clears the drained capacitor to VSS and feeds the sink from VDDH, which gives the trip hysteresis and keeps the sink from resting at zero current on IBIAS. STALL forces EN high through an OR after the EN register, so the amplifier restarts the crystal without any CLK edge. It also sets a two-flop synchroniser that holds the state machine in IDLE, and when CLK returns, STALL falls within a few tens of nanoseconds and the machine starts a fresh measurement in START instead of finishing a stale OFF count.
 
+The detector is not yet part of `cells/buntick.sp`. With it there, the rneg, stability and amp_startup benches stopped with "timestep too small" on IBIAS at some corners, and the macro's locked rows come first (design notes, Clock-stop detector). Its own bench and rows run in CI, the transistor benches hold the state machine's STALL input low, and the model runs carry a stand-in of it. The item is open in `signoff/pending`.
+
 ## Pins
 
 | Pin | Range | Use |
@@ -121,7 +123,7 @@ Since a state machine that runs on CLK cannot notice that CLK has stopped, a clo
 | MODE | VDDH logic | 0 continuous, 1 duty-cycled |
 | RESET_N | VDDH logic | Asynchronous reset, continuous operation with SETTLE high |
 | CLK | 0 to VDDH | Clock output, 20 fF load |
-| STALL | 0 to VDDH | Clock-stop detector output into the state machine, high after about 0.6 ms without a CLK edge |
+| STALL | VDDH logic | State machine input from the clock-stop detector, high after about 0.6 ms without a CLK edge; held low until the detector joins the macro |
 
 ## Layout
 

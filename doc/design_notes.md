@@ -208,6 +208,8 @@ The planted fault `clock_watch_precharge_phase` gates TA's precharge device from
 
 **The whole circuit with the detector.** A sign-off run of commit 08db148 (`signoff run signoff/buntick.toml -j 2`, 2026-12-24, amp_core extracted, every other block schematic) was stopped after 44 minutes, during the clock_duty samples, so clock_duty, coupling, trip_enable, clock_watch and the faults did not run in it. The oscillator bench ran at every corner. Its power reads 19.88, 15.65 and 49.32 nW at typical, slow_cold and fast_hot, of which VDDH is 10.14, 7.28 and 31.65 nW against 9.79, 7.01 and 31.12 nW without the detector. Frequency (32773.6, 32776.7 and 32775.6 Hz), growth (1.86, 1.99 and 1.88%) and duty (50.3, 51.0 and 48.1%) hardly moved. buffer_startup (0.116, 0.120 and 0.116 ms), legs, startup (86.0 ms at typical) and duty_cycled (29.79%) gave their earlier figures, and the logic bench reported no failures. rneg at typical and amp_startup at typical and fast_hot stopped with "timestep too small" on IBIAS. amp_startup now runs with a 2 us maximum step, abstol 0.1 pA and chgtol 1e-16, and settles in 0.31, 0.46 and 0.32 ms (hand runs of the generated decks, slow_cold 0.39 ms before, since the detector's gates add to what IBIAS charges). rneg at typical still stops in its 20 ms transient operating point with those tolerances, with a 0.2 us step there and with Gear (hand runs of the generated deck), so its row is in `signoff/pending` with the slow_cold and fast_hot figures (-156.3 and -143.1 kOhm). The stability bench, whose operating point comes from the same kind of transient, stopped the same way at typical (margins 78.5 and 91.2 deg at slow_cold, 77.9 and 112.4 deg at fast_hot), and no fix was tried for it. The state machine's flow met timing with 0.247 ns (slow) and 0.106 ns (fast) of hold slack and no routing violations, with STALL's paths false as RESET_N's and MODE's are. With the stall hold (commit 3871a02, schematic detector, amp_core extracted, `signoff sim signoff/buntick.toml rneg` and `stability` at every corner, 2026-12-24), rneg reads -145.38, -156.32 and -143.48 kOhm at typical, slow_cold and fast_hot in about 10 CPU-seconds for all three, and the stability margins are 78.1, 78.5 and 77.9 deg for the amplifier and 94.4, 91.2 and 112.3 deg for the buffer (13 CPU-seconds for all three), so the negative_resistance row is no longer pending. amp_startup with its earlier settings (20 us steps, default tolerances) still stopped at typical and fast_hot with the stall hold of commit a2f7020, so it keeps the tighter ones. With them and commit 3871a02 it settles in 0.461 ms at slow_cold, but stops with "timestep too small" on IBIAS at typical at 0.88 ms and at fast_hot at 69 us. In that bench the clock buffer gives one edge during start-up and CLK then stays still, so the detector trips about 0.6 ms later, which is where the typical run stops. Four changes were tried in hand runs of the generated decks. G4 from a minimum inverter and a detector without the feed stopped at the same time. 50 fF on the stack's drain ran typical (0.314 ms) and stopped fast_hot at 0.15 ms. 50 fF with a 20 um long feed ran both (0.314 and 0.322 ms), but then rneg at typical and the clock_watch bench at typical and slow_cold stopped (commit ba986d0, reverted). The amplifier_bias_startup row is therefore in `signoff/pending` with the slow_cold figure. With commit 3871a02 the oscillator bench at typical (`signoff sim signoff/buntick.toml oscillator --corner typical`, 411 CPU-seconds) reads 19.88 nW, of which VDDH is 10.14 nW, 32773.7 Hz, 1.86% growth and 50.3% duty, the figures of the first cut, and the trip_enable bench gives its earlier shifts at every corner. The oscillator at slow_cold and fast_hot, clock_duty and reenable were not run again with the stall hold.
 
+**The detector stays out of the macro for now.** A locked row that the macro met before cannot be left stopped by a new block, and the stops above move with every change to the detector. `cells/buntick.sp` therefore does not hold the detector yet. The cell, its bench with its four rows and its planted fault run in CI on their own, and the state machine, its Icarus cases, the d_cosim wrapper and the model's stand-in all carry STALL. The transistor benches hold the state machine's STALL input low, and the lost-clock model run (`make lost-clock`, Whole circuit) shows the loop with the stand-in. The open item is `clock_watch_in_macro` in `signoff/pending`. A sink that ngspice can carry at zero current in every deck is the next step. The two forms that ran everywhere had an ideal element in them (the 90 pA source, or a 10 MOhm resistor in front of the stack's gates), so the next try is a bias of the detector's own, decoupled from IBIAS, for example a copy of the reference current into a diode with its own capacitor.
+
 ## Comparators
 
 **Hysteresis made ngspice stop.** Six forms of hysteresis were tried after the current-starved stage: a feedback capacitor on its output, a switched 2 nA pull-up, capacitors from the first or second inverter back to either input, a slowed copy of the first inverter and a transistor latch. Each made some mismatch samples stop with "timestep too small", from 0.4% to 90% of runs, where a fast edge couples into a nanoamp node. Without hysteresis none of about 350 runs stopped, and OUT still gives one clean pulse per cycle in simulation. The comparators therefore have no hysteresis yet, which leaves noise chatter near threshold to the state machine's catch flags. This is listed in `signoff/pending`.
