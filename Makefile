@@ -87,7 +87,7 @@ clean:
 # Comparator runs outside CI (results in the design notes, Comparators)
 REVIEW_RUNS := runs/outside.toml
 
-.PHONY: amplitude-steps trip-200 threshold-graze trip-crossings duty-codes scaled-loop
+.PHONY: amplitude-steps trip-200 threshold-graze trip-crossings duty-codes scaled-loop lost-clock
 
 # trip points against XI's true mean, amplifier and crystal, about 20 minutes a corner
 amplitude-steps:
@@ -113,6 +113,10 @@ trip-crossings:
 
 # the duty-cycled loop on transistors with a crystal scaled to Lm/20, about two and a half
 # hours a corner (outside CI); the script reads each raw file
+# the duty-cycled model run with CLK held for 1.5 s inside an OFF (outside CI)
+lost-clock: rtl model layout
+	$(SIGNOFF) sim runs/outside.toml lost_clock --corner typical --out build/signoff/lost_clock
+
 scaled-loop: rtl model layout
 	$(SIGNOFF) sim runs/outside.toml scaled_loop --corner typical,slow_cold -j 2 --out build/signoff/scaled_loop
 	for raw in build/signoff/scaled_loop/*/scaled_loop.raw; do echo "== $$raw"; tclsh runs/scaled_loop.tcl $$raw; done

@@ -132,8 +132,33 @@ The first circuit was run again on a clean clone, the oscillator deck was starte
      - major
      - GROW gives up after 16,384 cycles, 2.7 times the slowest growth between the thresholds at the specification's least negative resistance, and goes to RETRY. HOLD waits as RETRY does and then starts again (Design notes, State machine).
      - Directed cases in the Icarus sequence bench: an amplitude clamped at 50 mV during GROW, short ND and short NG through HOLD, and the drift of F4 from the slow_cold to the fast_hot rates of the model's fits. The checker around the model counts a time-out or wait of any other length as a failure.
+   * - W3
+     - The CLK duty drifted with amplitude: 50.5% at 45 mV but 54.6% at typical with 150 mV on XI, and 52.7, 45.5 and 58.3% at the working amplitude (typical, slow_cold, fast_hot). The mismatch row was taken at 40 mV only. The buffer's steering sources were unequal by design.
+     - major
+     - Equal steering sources of about 0.2 nA, each behind a switch on st2 that blocks its backward current, and the pull-up trimmed 15% longer (Design notes, Clock buffer and level shifter). From 20 mV to the working amplitude the duty now holds 45 to 55% at typical and slow_cold, and at fast_hot above about 50 mV. At fast_hot it reads 41.8% at 20 mV and 44.9% at 40 mV, after four recorded changes, which stays open in the pending list (clock_duty_small_amplitude).
+     - Rows clock_duty_working (whole circuit started at its working amplitude, every corner) and clock_duty_working_mismatch (30 samples at 197 mV with XI's mean raised as amp_core raises it). The datasheet's duty curve from 20 mV to the working amplitude (``sh runs/datasheet.sh clock_duty``).
+   * - W4
+     - A clock lost while EN is low left the amplifier off for good, because the state machine runs on CLK and EN is registered. Found by reading.
+     - major
+     - A clock-stop detector (``cells/clock_watch.sp``) raises STALL after about 0.6 ms without a CLK edge. STALL forces EN high after the EN register and holds the state machine in IDLE, which then starts a fresh measurement when CLK returns. The detector is not yet in the macro: with it there, rneg, stability and amp_startup stopped with "timestep too small" on IBIAS at some corners (Design notes, Clock-stop detector), so the item stays open in the pending list (clock_watch_in_macro).
+     - clock_watch bench with rows clock_watch_trip, clock_watch_release, clock_watch_false_pulses (every corner) and clock_watch_power (typical), and the planted fault clock_watch_precharge_phase. Icarus cases for a clock lost in OFF, ON and DECAY. ``make lost-clock``: the duty-cycled model run with CLK held for 1.5 s inside an OFF (Design notes, Whole circuit).
    * - W5
      - The re-enable run counted 294 CLK edges against 295 crystal cycles. Read period by period, every cycle had its edge and the missing one fell after the run's end.
      - minor
      - The deck now matches each crystal cycle to its CLK edge and drops the cycle still open at the end. No circuit change.
      - ``make reenable``: 0 lost and 0 extra edges in 294 cycles at every corner, with the lag of CLK behind the crystal and its course after each EN edge (Design notes, Whole circuit).
+   * - W6
+     - The duty-cycled macro power (13.9 nW) was an estimate from the blocks' supply currents that left out amp_core's VDDH branches and took the buffer's current from a 6 mV fit. Found by reading.
+     - minor
+     - The duty_cycled bench now weights each supply's current in each state of EN and CMP_EN, measured on transistors in the scaled-crystal run (W7), by the time that the real crystal's model run spends in that state, and adds the detector's power from its own bench.
+     - duty_cycled bench (macro_duty_cycled_nw), with the per-state currents of ``make scaled-loop``.
+   * - W7
+     - The duty-cycled loop had never run on transistors, and the model's comparator stand-ins keep fixed thresholds.
+     - major
+     - One transistor run with the crystal at Lm/20 and Cm x 20, entered at the working amplitude, through the first measurement and OFF and ON periods, at typical and slow_cold, against the model on the same crystal.
+     - ``make scaled-loop`` and the model's duty_cycled_scaled run (Design notes, Whole circuit).
+   * - W8
+     - The reactance that the motional branch sees was about 30 kOhm larger in magnitude with EN high, so the clock ran 10.4, 11.3 and 17.0 ppm faster with the amplifier on (typical, slow_cold, fast_hot), and in duty-cycled mode it was off by an amount that moves with the ON share. With EN low the macro added 4.4 to 14.1 kOhm of loss.
+     - major
+     - SN's bypass is 31 pF and NG's pseudo-resistor 100 um long, which removes most of the transconductance's phase lead, and each leg switches a thick-oxide MOS capacitor onto XO with its enable, which cancels the rest at every code up to 011 (Design notes, Amplifier). The offset at code 011 is now -1.46, -0.23 and +1.24 ppm, and the loss with EN low 2.2 to 4.6 kOhm. At code 111 the clock is still 10 to 20 ppm faster with EN high, and the whole circuit near 45 mV reads -2.83 ppm at typical, which no row holds.
+     - Row en_pulling on the pulling bench (at most 2 ppm in magnitude, code 011, every corner), with the planted fault pulling_compensation_phase. Row model_off_loss (the model's EN-low loss within 2 kOhm of the transistors'). ``reenable_periods`` outside CI for the crystal's period with EN high and low (Design notes, Amplifier).

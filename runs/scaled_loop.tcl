@@ -80,10 +80,43 @@ foreach side {lo hi} {
     puts "cmp_${side}_most_per_cycle = $most"
 }
 
+# Supply currents in each state, by the levels of EN and CMP_EN, from MODE's rise on
+set npoints [llength $times]
+set en [measure::vector $raw v(en)]
+set cmp [measure::vector $raw v(cmp_en)]
+set supplies {vdda vddl vddh}
+foreach name $supplies {
+    set supply_current($name) [measure::vector $raw i($name)]
+}
+foreach state {on_idle on_measure off_idle off_measure} {
+    set duration($state) 0.0
+    foreach name $supplies { set charge($state,$name) 0.0 }
+}
+for {set k 1} {$k < $npoints} {incr k} {
+    set t0 [lindex $times $k-1]
+    if {$t0 < $mode_rise} continue
+    set dt [expr {[lindex $times $k] - $t0}]
+    set state [expr {[lindex $en $k-1] > $half ? "on" : "off"}]_[expr {[lindex $cmp $k-1] > $half ? "measure" : "idle"}]
+    set duration($state) [expr {$duration($state) + $dt}]
+    foreach name $supplies {
+        set i [expr {([lindex $supply_current($name) $k-1] + [lindex $supply_current($name) $k]) / 2}]
+        set charge($state,$name) [expr {$charge($state,$name) + $i * $dt}]
+    }
+}
+puts [format "vdda_v = %.4g vddh_v = %.4g" $va $vh]
+foreach state {on_idle on_measure off_idle off_measure} {
+    if {$duration($state) == 0} continue
+    set line [format "state %-11s %8.3f ms" $state [expr {1e3 * $duration($state)}]]
+    foreach name $supplies {
+        append line [format "  %s %7.3f nA" $name [expr {-1e9 * $charge($state,$name) / $duration($state)}]]
+    }
+    puts $line
+}
+
 # The state sequence from the EN edges after MODE rises: START until the first fall,
 # DECAY until the next rise, GROW until the next fall, then OFF and ON in turn
 if {[llength $en_fall] < 2 || [llength $en_rise] < 2} {
-    puts stderr "scaled_loop: EN fell [llength $en_fall] and rose [llength $en_rise] times, too few for a measurement"
+    puts stderr "scaled_loop: EN fell [llength $en_fall] and rose [llength $en_rise] times after MODE rose, too few for the loop's figures"
     exit 1
 }
 set decay_start [lindex $en_fall 0]
@@ -107,7 +140,6 @@ for {set k 0} {$k < [llength $off_starts]} {incr k} {
 set current [measure::vector $raw i(v.xq.vkick)]
 set amplitudes {}
 set k 0
-set npoints [llength $times]
 for {set c 0} {$c < [llength $zero] - 1} {incr c} {
     set from [lindex $zero $c]
     set to [lindex $zero $c+1]
@@ -161,39 +193,6 @@ if {$rate ne ""} {
 }
 foreach rate $decay_rates { puts [format "off_tau_ms %.4g" [expr {-1e3 / $rate}]] }
 foreach rate $growth_rates { puts [format "on_tau_ms %.4g" [expr {1e3 / $rate}]] }
-
-# Supply currents in each state, by the levels of EN and CMP_EN, from MODE's rise on
-set en [measure::vector $raw v(en)]
-set cmp [measure::vector $raw v(cmp_en)]
-set supplies {vdda vddl vddh}
-foreach name $supplies {
-    set supply_current($name) [measure::vector $raw i($name)]
-}
-foreach state {on_idle on_measure off_idle off_measure} {
-    set duration($state) 0.0
-    foreach name $supplies { set charge($state,$name) 0.0 }
-}
-set first 1
-for {set k 1} {$k < $npoints} {incr k} {
-    set t0 [lindex $times $k-1]
-    if {$t0 < $mode_rise} continue
-    set dt [expr {[lindex $times $k] - $t0}]
-    set state [expr {[lindex $en $k-1] > $half ? "on" : "off"}]_[expr {[lindex $cmp $k-1] > $half ? "measure" : "idle"}]
-    set duration($state) [expr {$duration($state) + $dt}]
-    foreach name $supplies {
-        set i [expr {([lindex $supply_current($name) $k-1] + [lindex $supply_current($name) $k]) / 2}]
-        set charge($state,$name) [expr {$charge($state,$name) + $i * $dt}]
-    }
-}
-puts [format "vdda_v = %.4g vddh_v = %.4g" $va $vh]
-foreach state {on_idle on_measure off_idle off_measure} {
-    if {$duration($state) == 0} continue
-    set line [format "state %-11s %8.3f ms" $state [expr {1e3 * $duration($state)}]]
-    foreach name $supplies {
-        append line [format "  %s %7.3f nA" $name [expr {-1e9 * $charge($state,$name) / $duration($state)}]]
-    }
-    puts $line
-}
 
 # VDDA and the whole macro over whole OFF and ON periods on the scaled crystal, against
 # continuous mode in the millisecond before MODE rises. This ratio holds for the scaled
