@@ -150,13 +150,13 @@ The first circuit was run again on a clean clone, the oscillator deck was starte
    * - W6
      - The duty-cycled macro power (13.9 nW) was an estimate from the blocks' supply currents that left out amp_core's VDDH branches and took the buffer's current from a 6 mV fit. Found by reading.
      - minor
-     - The duty_cycled bench now weights each supply's current in each state of EN and CMP_EN, measured on transistors in the scaled-crystal run (W7), by the time that the real crystal's model run spends in that state, and adds the detector's power from its own bench.
-     - duty_cycled bench (macro_duty_cycled_nw), with the per-state currents of ``make scaled-loop``.
+     - The duty_cycled bench now weights each supply's current in each state of EN and CMP_EN, measured on transistors in the scaled-crystal run (W7), by the time that the real crystal's model run spends in that state, and adds the detector's power from its own bench. That run never had EN and CMP_EN low together, so that state takes VDDA and VDDL from DECAY and VDDH from ON with the comparators off. A check run at typical gave 15.8 nW (2.4 s of Tcl on the duty_cycled run's raw file at commit afc041a's parent), against the earlier estimate of 13.6 nW.
+     - duty_cycled bench (macro_duty_cycled_nw), with the per-state currents of ``make scaled-loop`` (commit d7603ff).
    * - W7
      - The duty-cycled loop had never run on transistors, and the model's comparator stand-ins keep fixed thresholds.
      - major
-     - One transistor run with the crystal at Lm/20 and Cm x 20, entered at the working amplitude, through the first measurement and OFF and ON periods, at typical and slow_cold, against the model on the same crystal.
-     - ``make scaled-loop`` and the model's duty_cycled_scaled run (Design notes, Whole circuit).
+     - One transistor run with the crystal at Lm/20 and Cm x 20, entered at the working amplitude, at typical and slow_cold (``make scaled-loop``, commit d7603ff, 2026-12-24, 3 h 25 min and 3 h 4 min). START, DECAY and GROW ran on transistors with no lost or extra CLK edge in 2556 cycles and at most two CMP_LO pulses and one CMP_HI pulse per cycle. GROW then went to HOLD at both corners, because NG on the scaled crystal falls under the state machine's fixed floor of 64 cycles, so the run holds no OFF and ON period. The model on the same crystal at typical ran OFF and ON (duty_cycled_scaled, 30.1% on VDDA). A run at a smaller scale (about 10) is open in the pending list (scaled_loop_periods).
+     - ``make scaled-loop``, and the model's duty_cycled_scaled run outside CI (Design notes, Whole circuit).
    * - W8
      - The reactance that the motional branch sees was about 30 kOhm larger in magnitude with EN high, so the clock ran 10.4, 11.3 and 17.0 ppm faster with the amplifier on (typical, slow_cold, fast_hot), and in duty-cycled mode it was off by an amount that moves with the ON share. With EN low the macro added 4.4 to 14.1 kOhm of loss.
      - major

@@ -42,7 +42,7 @@ Every figure in this table comes from the sign-off run of `.ci/run` on a clean c
 | VDDA current with EN low | share of code 011 | 1.9% | 1.9% | 3.5% | at most 10% | extracted |
 | Continuous power | VDDA, VDDL, VDDH and IBIAS, logic excluded | 19.5 nW | 15.4 nW | 48.8 nW | at most 40 nW at typical | extracted core, schematic blocks |
 | VDDA power, duty-cycled | over continuous, 10 whole periods | 29.79% | | | at most 50% (stretch 35%) | model |
-| Whole macro power, duty-cycled | estimate from the blocks' supply currents | 13.6 nW | | | | model and schematic |
+| Whole macro power, duty-cycled | each state's supply currents on transistors (scaled-crystal run, commit d7603ff) weighted by the model run's state shares, detector included | 15.8 nW | | | | model shares, extracted core and schematic blocks |
 | Start-up | 1 mV on XI to the first CLK edge | 86.0 ms | 0.07 ms | 110.4 ms | at most 3 s | model |
 | Start-up to 90% of the working amplitude | from 1 mV on XI | 1.28 s | 1.22 s | 1.14 s | | model |
 | Smallest XI amplitude for a full-swing CLK edge | sine from 0, 0.2 mV a cycle | 1.6 mV | 0.4 mV | 2.0 mV | | schematic |
@@ -62,6 +62,32 @@ Every figure in this table comes from the sign-off run of `.ci/run` on a clean c
 | State machine slack | routed, 5% derate, slow and fast Liberty | 0.260 ns (slow), 0.108 ns (fast) | | | at least 0 | routed netlist |
 
 The continuous power at slow_cold and fast_hot comes from the same whole-circuit runs as the typical figure. The specification holds it at typical only.
+
+## Frequency
+
+The crystal sees the macro's reactance in series with its motional arm, so whatever moves that reactance pulls the clock. One ppm is 2.78 kOhm of reactance for Cm = 3.5 fF. Each leg switches a capacitance onto XO with its enable, which holds the reactance with EN high and with EN low equal at code 011. The pulling bench gives these figures from the AC response at 32.768 kHz (`signoff sim signoff/buntick.toml pulling`, 2026-12-24, amp_core extracted, other blocks schematic; the row holds code 011 to 2 ppm):
+
+| Offset, EN high against EN low | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Code 001 | -1.71 ppm | -1.42 ppm | -1.22 ppm |
+| Code 011 | -1.47 ppm | -0.23 ppm | +1.24 ppm |
+| Code 111 | +10.1 ppm | +14.2 ppm | +20.2 ppm |
+| Loss that the macro adds with EN low | 2.0 kOhm | 2.6 kOhm | 4.6 kOhm |
+| Pushing by VDDA, code 011 | +10.2 ppm/V | +13.1 ppm/V | +9.0 ppm/V |
+| Pushing by VDDH, code 011 | -3.0 ppm/V | -3.1 ppm/V | -3.2 ppm/V |
+
+In duty-cycled mode the clock runs with EN low for the OFF share of the time, so its average moves against continuous mode by minus the OFF share times the offset. With the model's ON share of 27.3% at typical (duty_cycled bench), code 011 gives +1.1 ppm at typical, and within 0.9 ppm at the other corners. In the time domain, the whole circuit near 45 mV on XI reads -2.83, -1.71 and -0.43 ppm (crystal periods with EN high and low, `reenable_periods` outside CI, commit c0fd0e0), which would give +2.1 ppm at typical. At code 111 the offset stays 10 to 20 ppm, because the compensation grows with the number of legs while the transconductance's own part grows with its square.
+
+## Clock-stop detector
+
+The detector (`cells/clock_watch.sp`, on VDDH) raises STALL when CLK has had no rising edge for about 0.6 ms, and the state machine then forces EN high and measures afresh once CLK returns. It is built and benched on its own and is not yet part of the macro (README, State machine). Figures from its bench (`signoff sim signoff/buntick.toml clock_watch`, commit 3871a02, 2026-12-24, schematic):
+
+| | typical | slow_cold | fast_hot | Limit (the project's own) |
+|---|---|---|---|---|
+| Trip, last CLK rise to STALL high | 0.643 ms | 0.607 ms | 0.576 ms | 0.3 to 1.5 ms |
+| Release, first CLK edge to STALL low | 22 ns | 58 ns | 12 ns | at most 30 us |
+| False trips with CLK running | 0 | 0 | 0 | 0 |
+| Supply power | 0.243 nW | 0.206 nW | 0.367 nW | at most 0.3 nW at typical |
 
 ## Operation
 
@@ -107,7 +133,7 @@ The trip difference of the two comparators, untrimmed, over 30 mismatch samples 
 
 ## Layout
 
-The amplifier core is drawn in Magic from the kit's device generators (40,096 um²) and simulated from its extraction in every row that names it. The comparators, the clock buffer and the level shifter are simulated from their schematics with estimated wire loads.
+The amplifier core is drawn in Magic from the kit's device generators (about 92,900 um²) and simulated from its extraction in every row that names it. The comparators, the clock buffer and the level shifter are simulated from their schematics with estimated wire loads.
 
 ![amp_core layout](amp_core_layout.png)
 

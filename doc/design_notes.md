@@ -112,6 +112,8 @@ The clean-clone CI run of commit e658f6b (2026-12-24, 8 cores, 27 minutes of wal
 
 A second clean-clone run, of commit d02bf6f (2026-12-24, the same circuits and benches, only a bench comment and documents changed), used 132.2 CPU-minutes (user 127.4, system 4.8) in 30 minutes: trip 24.4, oscillator 24.4 plus 6.9 for the main job, clock_duty 22.8, startup 11.4, trip_enable 9.3, its fault 7.7, duty_cycled 7.3, its fault 6.3, flow 3.6, the rest under 2 each. Every bench took 7 to 26% longer, with no other run of this project on the machine, so the machine's own speed moves CI's CPU time by more than the 3 minutes that the first run left under 120. A third run, of commit 5cb4b75 (a simpler claim release and hash in the shared fits and a dead branch gone from the oscillator deck, with the same figures), used 105.5 CPU-minutes in 25 minutes. CI's CPU time is therefore not yet safely under the 120 minutes that a machine with two cores allows, and room has to be made before further benches come. The trip bench's 90 runs are the largest share. Two ways to cut its time were tried and dropped: replacing the idle amp_core by a copy of its reference diode halved the run time but moved the trip points by 3 to 5 mV (XI's mean sat 5.8 mV lower without the amplifier), and steps of up to 1 us instead of 0.5 us (with a 10 GOhm IBIAS source) saved nothing and stopped a fast_hot sample. Steps of up to 10 us in trip_enable's quiet millisecond before the ramps saved nothing either, and reltol 3e-4 in clock_duty saved a quarter with the same duty to 0.01% but stopped at least 8 of the first 80 runs (mismatch samples at every corner, a run outside CI). reltol 2e-3 in the oscillator bench saved only 5%, with the same figures, and was not taken.
 
+The clean-clone CI run of commit afc041a (2026-12-24, 27 minutes on 8 cores, with the pulling, clock_watch and clock_duty_working benches, the working-amplitude mismatch row, the two new faults, the startup bench stopped at the first edge and the oscillator bench over 60 periods) used 123.7 CPU-minutes (user 120.2, system 3.5). The savings (startup about 7 minutes, clock_duty's shorter settle about 12, the oscillator's 60 periods about 4) did not cover what came in (clock_duty_working 12, the working-amplitude mismatch samples 9, the clock_watch bench and its fault, the pulling bench and its fault, a longer duty_cycled run). CI is therefore over its budget again, and room has to be found before the next bench. The same run failed buntick: the pulling bench at slow_cold stopped in its operating point with "timestep too small", which it did not do on the compensated core before the clock buffer's revision was merged, so en_pulling and its planted fault could not be judged. Both are in `signoff/pending` until that deck runs again.
+
 reltol 1e-3 did not serve the clock_duty bench. With abstol, chgtol and vntol varied in turn, some corner always stopped with "timestep too small" on NBIAS or on a sink node of the idle amp_core, so that bench keeps 1e-4. trtol 25 cut the points at the edges by a third but not the time, because each point took more Newton iterations. The copy of the reference diode moved the clock_duty figures by -0.14% at typical, -0.09% at slow_cold and -0.43% at fast_hot, where amp_core's own leakage into NBIAS is missing, and widened the 3 sigma spread of 30 mismatch samples from 46.2 to 53.7% to 45.9 to 54.7% (sigma 1.47%, within the sampling error of 30 samples). The same copy in the model's buffer fit halved the smallest amplitude for a full-swing edge (1.6 to 0.8 mV at typical) and with it the start-up time, so the fit keeps the whole amp_core. The trip bench gave the same trip points at reltol 1e-3 as at 1e-4 in eight mismatch samples at typical, two of them 1 mV apart, the ramp's step, but 2 of 90 mismatch samples then stopped with "timestep too small" (on the lower comparator's GX and on NBIAS). At 3e-4 none of 90 stopped. With the present comparators none of the 90 stopped at 5e-4 either, with the same spread, and the trip bench and the trip_enable bench run at 5e-4. The trip_enable bench and the model's fits of the comparators add about 15 CPU-minutes to CI. The oscillator bench at reltol 1e-3 and chgtol 1e-15 then stopped at typical with "timestep too small" at 2.66 ms and no node named, on the first clean-clone run after the comparators' output chain grew by two inverters (CMP_EN is low there, so the chain sits still). The same deck ran through with chgtol 1e-16 (387 s), reltol 3e-4 (390 s) or reltol 5e-4 (345 s), three runs at once, with the same figures to 0.3% in power and 0.002% in frequency; the bench now runs chgtol 1e-16 at reltol 1e-3.
 
 The clock buffer's revised bias let clock_duty take its figures sooner. gp now follows the 15 mV step of XI's mean with a time constant of 0.06 to 0.09 ms, so the run ends at 0.74 ms instead of 2.7 ms. A run took 11.9 s of CPU on average over the three corners, against 32.2 s at typical before (both `signoff sim` on the same machine with other runs beside it, 2026-12-24), which puts its 33 runs near 6 CPU-minutes against 17.7 at the old length. The mismatch rows at 40 mV and at the working amplitude, 62 runs at typical, took 14.3 CPU-minutes together (`signoff sim signoff/buntick.toml clock_duty --corner typical -j 2`), of which the working amplitude's 31 runs took 8.9, because their figures stay at 0.75 ms while gp settles from SETTLE. clock_duty_working took 231, 246 and 235 s (typical, slow_cold, fast_hot). Steps of at most 0.5 or 1 us instead of 0.25 us in clock_duty saved nothing, and the whole-circuit run needs its 1.2 ms of settling (Clock buffer and level shifter), so the clock duty benches now take about 26.6 CPU-minutes against 17.7, and CI grows by about 9 CPU-minutes.
@@ -299,6 +301,18 @@ Every crystal cycle has exactly one CLK edge at every corner, and every XI step 
 | ff, 70 C, res and cap wcs | -146 kOhm | 3.2% | 1.14 ms | 78.6 deg | 47.9% | 0.116 ms |
 
 At ss with bcs passives the rneg and stability benches first stopped with "timestep too small" on NBIAS during their 20 ms settling run, whose steps were 10 us. They now settle with 1 us steps, which gave the figures above. buffer_startup first gave no clock at ss, 0 C, 0.50 V and 1.32 V (Clock buffer and level shifter, above).
+
+**The duty-cycled loop on transistors.** `make scaled-loop` runs the whole circuit with the state machine through d_cosim and MODE = 1, the crystal at Lm/20 and Cm x 20 and entered at the working amplitude, for 78 ms (commit d7603ff, 2026-12-24, amp_core extracted, other blocks schematic, 3 h 25 min at typical and 3 h 4 min at slow_cold, two runs at once). Its reader is `runs/scaled_loop.tcl`. At typical START ended 1.13 ms after MODE rose, DECAY ran from 4.13 to 30.83 ms and GROW to 33.28 ms, and at slow_cold DECAY ran from 4.13 to 16.31 ms and GROW to 18.77 ms. No CLK edge was lost or extra in 2556 crystal cycles, and CMP_LO gave at most two pulses and CMP_HI one in a cycle. GROW then went to HOLD at both corners, EN high with the comparators off, because NG on the scaled crystal falls under the state machine's floor of 64 cycles: the growth from 40 to 60 mV takes about 80 cycles on the scaled crystal at typical, less the blanking. The run therefore holds no OFF and ON period, and its loop figures (ND against NG, the decay and growth time constants over whole periods) were not reached. The model on the same crystal (`signoff sim runs/outside.toml duty_cycled_scaled --corner typical`, commit 6b7fa6c, 2026-12-24) did run OFF and ON, with periods of 10.7 ms and 30.1% on VDDA, since its stand-ins give a larger NG. A scale near 10 should keep NG above 64 and is the next run (pending list, scaled_loop_periods). The supply currents in each state, averaged after MODE rose, are:
+
+| State | typical VDDA, VDDL, VDDH | slow_cold VDDA, VDDL, VDDH |
+|---|---|---|
+| EN high, comparators off (44.8 and 59.3 ms) | 11.77, 5.85, 8.19 nA | 10.54, 5.00, 6.51 nA |
+| EN high, comparators on (3.5 ms) | 11.36, 6.09, 53.74 nA | 10.70, 5.19, 37.72 nA |
+| EN low, comparators on (26.7 and 12.2 ms) | 0.20, 6.08, 61.67 nA | 0.15, 5.19, 39.39 nA |
+
+The duty_cycled bench weights these by the share of time that the real crystal's model run spends in each state, and takes the state with EN and CMP_EN low from the other two rows (VDDA and VDDL from DECAY, VDDH from ON with the comparators off), which the run never reached. It adds the detector's 0.243 nW (clock_watch bench at typical), although the detector is not yet in the macro. A check on the duty_cycled run's raw file of the same day gave shares of 27.3% ON and 71.8% OFF with the comparators off and 15.8 nW for the macro. The currents come from the circuits before amp_core's compensation and the clock buffer's revision. On the present circuits the oscillator bench at typical draws 11.26, 6.79 and 8.22 nA in continuous mode (`signoff sim`, 2026-12-24), so the table's VDDL reads about 0.9 nA (0.5 nW) low.
+
+**The lost-clock model run.** `make lost-clock` (`runs/lost_clock.tcl`) runs the duty_cycled deck with the stand-in buffer's latch disabled for 1.5 s from 10 ms after the first EN fall past 1 s, 4.6 s in all. On the circuits of commit 9daf482 (before amp_core's compensation and the buffer's revision, `signoff sim runs/outside.toml lost_clock --corner typical`, 2026-12-24) CLK stopped at 1.179 s inside an OFF with 54.5 mV on XI, EN rose 0.62 ms later through the detector's stand-in and stayed high while CLK was held, and XI grew to 244 mV. When CLK came back at 2.679 s the state machine measured afresh and ran 6 whole OFF and ON periods to the end at 28.7% on VDDA, with 45.2 mV on XI at the end. The first measurement after the return spent 0.73 s in DECAY, from 244 mV down to the thresholds. EN dipped for 0.3 ms right after CLK returned, until the state machine's IDLE reached the EN register. On the merged circuits of this edition (commit afc041a's parent, same command) the run failed its own check: before the clock stopped, EN already switched every 9.6 ms from 34 ms on instead of following the model's 224 ms periods, and in the 1.5 s stop EN did not rise. The duty_cycled bench on the same circuits gives its usual 29.28% (`signoff sim signoff/buntick.toml duty_cycled --corner typical`), so the cause lies in the lost-clock deck or in how its gate cards act on the refitted stand-ins. It was not found in the time of this edition, and the figures above stand for the earlier circuits only.
 
 ## Layout
 
