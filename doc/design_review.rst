@@ -162,3 +162,8 @@ The first circuit was run again on a clean clone, the oscillator deck was starte
      - major
      - SN's bypass is 31 pF and NG's pseudo-resistor 100 um long, which removes most of the transconductance's phase lead, and each leg switches a thick-oxide MOS capacitor onto XO with its enable, which cancels the rest at every code up to 011 (Design notes, Amplifier). The offset at code 011 is now -1.46, -0.23 and +1.24 ppm, and the loss with EN low 2.2 to 4.6 kOhm. At code 111 the clock is still 10 to 20 ppm faster with EN high, and the whole circuit near 45 mV reads -2.83 ppm at typical, which no row holds.
      - Row en_pulling on the pulling bench (at most 2 ppm in magnitude, code 011, every corner), with the planted fault pulling_compensation_phase. Row model_off_loss (the model's EN-low loss within 2 kOhm of the transistors'). ``reenable_periods`` outside CI for the crystal's period with EN high and low (Design notes, Amplifier).
+   * - W9
+     - The code-011 EN offset balances at the benches' bias of about 2.1 nA. At exactly 2 nA it reads -2.05 ppm at typical.
+     - minor
+     - None. The datasheet states the bias.
+     - Pulling deck without its 10 GOhm, outside CI.

@@ -26,8 +26,10 @@ buntick is a 32.768 kHz crystal-oscillator macro in IHP SG13G2 for an always-on 
 | VDDA, VDDL | 0.50 V | 0.55 V | 0.60 V |
 | VDDH, VDDD | 1.08 V | 1.20 V | 1.32 V |
 | Temperature | 0 C | 27 C | 70 C |
-| IBIAS | | 2 nA | |
+| IBIAS | | 2 nA, in the benches with 10 GOhm from VDDH beside it (about 2.1 nA) | |
 | Crystal | 32.768 kHz, ESR 30 kOhm, Cm 3.5 fF, C0 1.5 pF, 6 pF from each pin to VSS | | |
+
+Every figure below is taken with that bias of about 2.1 nA, except those of the comparator benches that drive XI themselves (trip, coupling, threshold_graze), which feed amp_core's IBIAS from a 1:1 PMOS mirror of an ideal 2 nA.
 
 The three corners below are the specification's: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C, passives at their highest resistance) and fast_hot (ff, 0.60 V, 1.32 V, 70 C, passives at their lowest).
 
@@ -65,7 +67,9 @@ The continuous power at slow_cold and fast_hot comes from the same whole-circuit
 
 ## Frequency
 
-The crystal sees the macro's reactance in series with its motional arm, so whatever moves that reactance pulls the clock. One ppm is 2.78 kOhm of reactance for Cm = 3.5 fF. Each leg switches a capacitance onto XO with its enable, which holds the reactance with EN high and with EN low equal at code 011. The pulling bench gives these figures from the AC response at 32.768 kHz (`signoff sim signoff/buntick.toml pulling`, 2026-12-24, amp_core extracted, other blocks schematic; the row holds code 011 to 2 ppm):
+The crystal sees the macro's reactance in series with its motional arm, so whatever moves that reactance pulls the clock. One ppm is 2.78 kOhm of reactance for Cm = 3.5 fF. Each leg switches a capacitance onto XO with its enable, which brings the reactance with EN high close to the one with EN low at code 011, at the three corners and with the benches' bias of about 2.1 nA. The balance moves with the bias current and the supplies. With exactly 2 nA into IBIAS the code-011 offset is -2.05 ppm at typical, and +4.36 ppm at VDDA 0.60 V with VDDH 1.08 V, fast transistors and 70 C (the pulling deck with its 10 GOhm removed, `signoff sim` at commit bdcb200, amp_core extracted, other blocks schematic).
+
+The project's own row holds the code-011 offset to 2 ppm at the three corners. It is open, because the pulling bench's operating point at slow_cold fails on the present circuits (`signoff/pending`). The table gives the pulling bench's figures from the AC response at 32.768 kHz (`signoff sim signoff/buntick.toml pulling`, amp_core extracted, other blocks schematic), at typical and fast_hot from commit bdcb200 and at slow_cold from commit 69a5004, before the clock buffer's revision:
 
 | Offset, EN high against EN low | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -73,10 +77,10 @@ The crystal sees the macro's reactance in series with its motional arm, so whate
 | Code 011 | -1.47 ppm | -0.23 ppm | +1.24 ppm |
 | Code 111 | +10.1 ppm | +14.2 ppm | +20.2 ppm |
 | Loss that the macro adds with EN low | 2.0 kOhm | 2.6 kOhm | 4.6 kOhm |
-| Pushing by VDDA, code 011 | +10.2 ppm/V | +13.1 ppm/V | +9.0 ppm/V |
+| Pushing by VDDA, code 011 | +10.2 ppm/V | +13.1 ppm/V | +8.9 ppm/V |
 | Pushing by VDDH, code 011 | -3.0 ppm/V | -3.1 ppm/V | -3.2 ppm/V |
 
-In duty-cycled mode the clock runs with EN low for the OFF share of the time, so its average moves against continuous mode by minus the OFF share times the offset. With the model's ON share of 27.3% at typical (duty_cycled bench), code 011 gives +1.1 ppm at typical, and within 0.9 ppm at the other corners. In the time domain, the whole circuit near 45 mV on XI reads -2.83, -1.71 and -0.43 ppm (crystal periods with EN high and low, `reenable_periods` outside CI, commit c0fd0e0), which would give +2.1 ppm at typical. At code 111 the offset stays 10 to 20 ppm, because the compensation grows with the number of legs while the transconductance's own part grows with its square.
+In duty-cycled mode the clock runs with EN low for the OFF share of the time, so its average moves against continuous mode by minus the OFF share times the offset. With the model's ON share of 27.3% at typical (duty_cycled bench), code 011 gives +1.1 ppm at typical, and within 0.9 ppm at the other corners, with the benches' bias of about 2.1 nA. In the time domain, the whole circuit near 45 mV on XI reads -2.83, -1.71 and -0.43 ppm (crystal periods with EN high and low, `reenable_periods` outside CI, commit c0fd0e0), which would give +2.1 ppm at typical. At code 111 the offset stays 10 to 20 ppm, because the compensation grows with the number of legs while the transconductance's own part grows with its square.
 
 ## Clock-stop detector
 
