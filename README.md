@@ -118,7 +118,7 @@ The detector is not yet part of `cells/buntick.sp`. With it there, the rneg, sta
 | VDDD | equal to VDDH | State machine |
 | VSS | 0 V | Ground and substrate |
 | XI, XO | analog | Crystal pins, XI is the amplifier input |
-| IBIAS | 2 nA into the pin | Bias reference. The benches feed 2 nA with 10 GOhm from VDDH beside it, about 2.1 nA (datasheet, Operating conditions) |
+| IBIAS | 2 nA into the pin | Bias reference. All benches but the comparator ones feed 2 nA with 10 GOhm from VDDH beside it, about 2.1 nA (datasheet, Operating conditions) |
 | CODE[2:0] | VDDH logic | Leg code, default 011 |
 | MODE | VDDH logic | 0 continuous, 1 duty-cycled |
 | RESET_N | VDDH logic | Asynchronous reset, continuous operation with SETTLE high |
