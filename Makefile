@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model logic flow layout layout-png test signoff oscillator crystal-loss crossings reenable working-amplitude clean
+.PHONY: all rtl model logic flow layout layout-check layout-png test signoff oscillator crystal-loss crossings reenable working-amplitude clean
 
 all: rtl model
 
@@ -37,6 +37,10 @@ build/layout/amp_core.gds: layout/amp_core.tcl
 	rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/amp_core.tcl < /dev/null > magic.log 2>&1
 	test -s $@
+
+# latch-up distances part by part, and the planted test bug that must fail them
+layout-check: build/layout/amp_core.gds
+	PYTHON_EXE=$(PYTHON_EXE) sh tests/layout/run.sh
 
 # not run in CI
 layout-png: build/layout/amp_core.gds
@@ -79,7 +83,7 @@ signoff: rtl model layout
 measure-test:
 	tclsh tests/measure/run.tcl
 
-test: rtl model logic layout measure-test signoff
+test: rtl model logic layout layout-check measure-test signoff
 
 clean:
 	rm -rf build

@@ -325,11 +325,17 @@ foreach {row well rotated devices} $rows {
         }
     }
 
+    # A row whose devices reach more than 20 um beyond its tap's Activ gets a
+    # second tap above it, so that every part of an Activ lies within 20 um of
+    # a tie (LU.a, LU.b); of these rows only the upright sink units, 20.7 um tall.
+    set top_tap [expr {$height + 0.62 > 20.0}]
+
     # below channel: gate nets (source nets when rotated) and the tap net
     set below {}
     set above {}
     set tap_net [expr {$well eq "none" ? "VSS" : $well}]
     lappend below $tap_net
+    if {$top_tap} {lappend above $tap_net}
     foreach {name role drain gate source} $devices {
         set nets [expr {$rotated ? [list $drain $gate $source] : [list $drain $source $gate]}]
         foreach net [lrange $nets 0 1] {
@@ -344,10 +350,15 @@ foreach {row well rotated devices} $rows {
     set tap_y [expr {$below_y0 + [llength $below] * $track_pitch + 0.6}]
     set center [expr {$tap_y + 0.8 + $height / 2.0}]
     set above_y0 [expr {$center + $height / 2.0 + 0.8}]
+    if {$top_tap} {
+        set top_tap_y $above_y0
+        set above_y0 [expr {$top_tap_y + 1.4}]
+    }
 
     set x 2.0
     set tap_x 0.8
     lappend pins [list $row below $tap_net $tap_x $tap_y down]
+    if {$top_tap} {lappend pins [list $row above $tap_net $tap_x $top_tap_y up]}
     foreach {name role drain gate source} $devices width $widths {
         set x [expr {$x + $width / 2.0}]
         place $name $role $x $center $rotated
@@ -364,13 +375,17 @@ foreach {row well rotated devices} $rows {
     # is thick-oxide too, so the ThickGateOx that Magic grows covers it whole.
     set tap [expr {$well eq "none" ? "ps" : "ns"}]
     if {$thick} {set tap hv$tap}
-    paint_box ${tap}d 0.4 [expr {$tap_y - 0.18}] [expr {$x - 0.4}] [expr {$tap_y + 0.18}]
-    paint_box ${tap}c 0.52 [expr {$tap_y - 0.08}] [expr {$x - 0.52}] [expr {$tap_y + 0.08}]
-    paint_box metal1 0.45 [expr {$tap_y - 0.13}] [expr {$x - 0.45}] [expr {$tap_y + 0.13}]
-    via via1 $tap_x $tap_y
-    paint_box metal2 [expr {$tap_x - 0.2}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.2}] [expr {$tap_y + 0.2}]
+    set tap_ys [expr {$top_tap ? [list $tap_y $top_tap_y] : [list $tap_y]}]
+    foreach ty $tap_ys {
+        paint_box ${tap}d 0.4 [expr {$ty - 0.18}] [expr {$x - 0.4}] [expr {$ty + 0.18}]
+        paint_box ${tap}c 0.52 [expr {$ty - 0.08}] [expr {$x - 0.52}] [expr {$ty + 0.08}]
+        paint_box metal1 0.45 [expr {$ty - 0.13}] [expr {$x - 0.45}] [expr {$ty + 0.13}]
+        via via1 $tap_x $ty
+        paint_box metal2 [expr {$tap_x - 0.2}] [expr {$ty - 0.2}] [expr {$tap_x + 0.2}] [expr {$ty + 0.2}]
+    }
     if {$well ne "none"} {
-        paint_box nwell -0.5 [expr {$tap_y - 0.9}] [expr {$x + 0.3}] [expr {$center + $height / 2.0 + 0.5}]
+        set well_top [expr {$top_tap ? $top_tap_y + 0.9 : $center + $height / 2.0 + 0.5}]
+        paint_box nwell -0.5 [expr {$tap_y - 0.9}] [expr {$x + 0.3}] $well_top
     }
 
     lappend row_geometry $row [list $below $below_y0 $above $above_y0]

@@ -127,7 +127,7 @@ The detector is not yet part of `cells/buntick.sp`. With it there, the rneg, sta
 
 ## Layout
 
-`amp_core` is drawn by `layout/amp_core.tcl` from the kit's Magic device generators (`make layout`, about 92,900 um², most of it the 31 pF SN bypass). The 37 sink units stand in one row with a dummy at each end, the leg and reference units interdigitated about its middle. The gain units lie in mirror-symmetric order along one row each, and the MIM capacitors stand in a column beside the trunks. Its configuration `signoff/amp_core.toml` holds it to zero DRC errors, an LVS match and its code-011 current on the extracted netlist. The other blocks are simulated from their schematics, with estimated wire loads.
+`amp_core` is drawn by `layout/amp_core.tcl` from the kit's Magic device generators (`make layout`, about 92,900 um², most of it the 31 pF SN bypass). The 37 sink units stand in one row with a dummy at each end, the leg and reference units interdigitated about its middle. The gain units lie in mirror-symmetric order along one row each, and the MIM capacitors stand in a column beside the trunks. Every row has a substrate or well tap below its devices, and the sink row a second one above its 20.7 um units, so that every part of an Activ lies within 20 um of a tie (latch-up rules LU.a and LU.b). Its configuration `signoff/amp_core.toml` holds it to zero DRC errors, an LVS match and its code-011 current on the extracted netlist. The kit's KLayout deck flags only a device that lies wholly beyond 20 um of a tie, so `make layout-check` (`tests/layout/latchup.py`, part of `make test`) measures every part of every Activ, and checks that it catches a planted test bug that leaves out the sink row's second tap. The other blocks are simulated from their schematics, with estimated wire loads.
 
 ![amp_core layout](doc/amp_core_layout.png)
 
@@ -142,7 +142,7 @@ The detector is not yet part of `cells/buntick.sp`. With it there, the rneg, sta
 | `model/` | The Verilog-A model of `amp_core` and the Tcl fit of it and of the XSPICE stand-ins |
 | `tcl/` | The measurement package `measure`, which reads ngspice raw files |
 | `flow/` | The stock OpenROAD flow script of the state machine and its constraints |
-| `tests/` | The state machine's testbenches and checker, the measurement package's tcltest cases and their decks, and the planted faults |
+| `tests/` | The state machine's testbenches and checker, the measurement package's tcltest cases and their decks, the layout's latch-up check, and the planted faults |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `runs/` | The configuration and scripts of the runs made outside CI |
 | `doc/` | Datasheet, design review, design notes, the datasheet's curves and their data |
@@ -155,7 +155,7 @@ The main job, the whole circuit on transistors at the typical corner (about 6 mi
 
     make oscillator
 
-The tests, which build the state machine, the Verilog-A model and the layout, run the state machine's Icarus testbenches and the measurement package's tcltest cases, and then `signoff run` on every configuration in `signoff/`:
+The tests, which build the state machine, the Verilog-A model and the layout, run the state machine's Icarus testbenches, the layout's latch-up check and the measurement package's tcltest cases, and then `signoff run` on every configuration in `signoff/`:
 
     make test
 

@@ -137,7 +137,7 @@ The trip difference of the two comparators, untrimmed, over 30 mismatch samples 
 
 ## Layout
 
-The amplifier core is drawn in Magic from the kit's device generators (about 92,900 um²) and simulated from its extraction in every row that names it. The comparators, the clock buffer and the level shifter are simulated from their schematics with estimated wire loads.
+The amplifier core is drawn in Magic from the kit's device generators (about 92,900 um²) and simulated from its extraction in every row that names it. Every part of its Activ lies within 20 um of a substrate or well tie (latch-up rules LU.a and LU.b). The comparators, the clock buffer and the level shifter are simulated from their schematics with estimated wire loads.
 
 ![amp_core layout](amp_core_layout.png)
 

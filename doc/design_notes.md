@@ -316,7 +316,7 @@ The duty_cycled bench weights these by the share of time that the real crystal's
 
 ## Layout
 
-amp_core is drawn by `layout/amp_core.tcl` from the kit's Magic device generators (`make layout` writes `build/layout/amp_core.gds`, and `make layout-png` generates the picture `doc/amp_core_layout.png` from it with `layout/plot.py`). Every device sits in a row, and each row has one Metal4 track per net above it (drains and sources) and below it (gates and the tap). Metal3 stubs run straight from the device pads to their tracks, and nets that span rows meet on Metal5 trunks to the right of the rows. The MIM capacitors stand in a column beside the trunks and are strapped to them on TopMetal1. The sink units stand upright in one row, with the leg and reference units interdigitated about the middle and a dummy at each end. The gain PMOS sit in an n-well on VDDA, and the leg logic and the pseudo-resistor PMOS in n-wells on VDDH. Figures below are from the extracted layout, by `signoff extract` and `signoff run signoff/amp_core.toml` (wiring, legs bench) and by `signoff sim signoff/buntick.toml rneg` at each corner (negative resistance, with the other blocks still on their schematics).
+amp_core is drawn by `layout/amp_core.tcl` from the kit's Magic device generators (`make layout` writes `build/layout/amp_core.gds`, and `make layout-png` generates the picture `doc/amp_core_layout.png` from it with `layout/plot.py`). Every device sits in a row, and each row has one Metal4 track per net above it (drains and sources) and below it (gates and the tap). Each row's substrate or well tap runs along it below its devices. A row whose devices reach more than 20 um beyond that tap's Activ gets a second tap above them; only the sink row does, whose upright units are 20.7 um tall. So every part of an Activ lies within 20 um of a tie (LU.a, LU.b). The kit's KLayout deck flags only a device that lies wholly beyond the 20 um, so `make layout-check` runs `tests/layout/latchup.py`, which grows every tie by 20 um and reports any part of an Activ left outside, on the layout and on a copy built from a planted test bug without the second tap (39 sink units out of reach there, none on the layout). Metal3 stubs run straight from the device pads to their tracks, and nets that span rows meet on Metal5 trunks to the right of the rows. The MIM capacitors stand in a column beside the trunks and are strapped to them on TopMetal1. The sink units stand upright in one row, with the leg and reference units interdigitated about the middle and a dummy at each end. The gain PMOS sit in an n-well on VDDA, and the leg logic and the pseudo-resistor PMOS in n-wells on VDDH. Figures below are from the extracted layout, by `signoff extract` and `signoff run signoff/amp_core.toml` (wiring, legs bench) and by `signoff sim signoff/buntick.toml rneg` at each corner (negative resistance, with the other blocks still on their schematics).
 
 **Generator metal under the minimum area.** The drain and source pads of narrow devices and the gate strips of short ones fail M1.d and M2.d (0.06 um² against 0.09 and 0.144). The script grows the pads outwards along the channel and the short gate strips away from it, and lands the gate via on the grown end.
 
@@ -328,7 +328,7 @@ amp_core is drawn by `layout/amp_core.tcl` from the kit's Magic device generator
 
 **Enable logic coupled into XI.** In the first floorplan the XI gate track of the PMOS row ran beside the leg0_b track, which put 9.9 fF from leg0_b onto XI. The tracks in each channel are now ordered analog, supply, logic, and the XI and XO trunks are the ones nearest the rows, which leaves 0.15 fF.
 
-**Extracted figures.** The layout passes DRC with zero errors and matches the schematic in LVS. XI carries 66 fF of wiring, XO 76 fF and NG 77 fF (5 fF of it from XI to XO), where the schematic had estimated 20, 20 and 10 fF. The whole cell has 1.18 pF of wiring capacitance. The legs bench reads 10.5, 10.1 and 14.1 nA at code 011 (typical, slow_cold, fast_hot), and the rneg bench with amp_core extracted reads -152, -164 and -139 kOhm against the -75 kOhm row. With the pulling compensation (commit 69a5004) the cell has 1.87 pF of wiring, the legs bench reads 10.49 nA at typical (`signoff run signoff/amp_core.toml`: 10.15 to 14.16 nA over the corners) and 1.93% with EN low, and the rneg bench reads -142.4 kOhm at typical. The compensation capacitors and NG's settle switch sit in a thick-oxide row of their own, so that no row mixes thin and thick oxide.
+**Extracted figures.** The layout passes DRC with zero errors and the latch-up check with no part out of reach, and it matches the schematic in LVS. XI carries 66 fF of wiring, XO 76 fF and NG 77 fF (5 fF of it from XI to XO), where the schematic had estimated 20, 20 and 10 fF. The whole cell has 1.18 pF of wiring capacitance. The legs bench reads 10.5, 10.1 and 14.1 nA at code 011 (typical, slow_cold, fast_hot), and the rneg bench with amp_core extracted reads -152, -164 and -139 kOhm against the -75 kOhm row. With the pulling compensation (commit 69a5004) the cell has 1.87 pF of wiring, the legs bench reads 10.49 nA at typical (`signoff run signoff/amp_core.toml`: 10.15 to 14.16 nA over the corners) and 1.93% with EN low, and the rneg bench reads -142.4 kOhm at typical. With the sink row's second tap the cell has 1.88 pF of wiring, 12.6 fF more, of which 10.8 fF lies on NBIAS, 0.3 fF on XO and none on XI, and the legs bench reads the same 10.15 to 14.16 nA (`signoff run signoff/amp_core.toml`, 2026-12-25). The compensation capacitors and NG's settle switch sit in a thick-oxide row of their own, so that no row mixes thin and thick oxide.
 
 ## Model
 
