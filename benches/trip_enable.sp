@@ -82,9 +82,10 @@ bdone done 0 v = min(v(fired_lo), v(fired_hi))
 
 * Gear, as in the trip bench. NBIAS moves by picoamperes when CMP_EN switches the
 * comparators' bias copies, and the runs stopped there with a timestep too small until
-* abstol and chgtol were tightened as in the oscillator bench. reltol 5e-4 as in the trip bench:
-* against 3e-4 it takes a fifth less time and gave the same shifts at every corner.
-.option method=gear abstol=1e-13 chgtol=1e-15 reltol=5e-4
+* abstol and chgtol were tightened as in the oscillator bench. reltol 3e-4: at 5e-4 the
+* fast_hot run with CMP_EN held high stops with a timestep too small on the lower
+* comparator's X1 in copy hi, and at 1e-6 for tmax on copy hi's NBIAS.
+.option method=gear abstol=1e-13 chgtol=1e-15 reltol=3e-4
 
 .control
 set num_threads=1
