@@ -84,7 +84,7 @@ bdone done 0 v = min(v(fired_lo), v(fired_hi))
 * comparators' bias copies, and the runs stopped there with a timestep too small until
 * abstol and chgtol were tightened as in the oscillator bench. reltol 3e-4: at 5e-4 the
 * fast_hot run with CMP_EN held high stops with a timestep too small on the lower
-* comparator's X1 in copy hi, and at 1e-6 for tmax on copy hi's NBIAS.
+* comparator's X1 in copy hi, and at 5e-4 with steps of up to 1 us on copy hi's NBIAS.
 .option method=gear abstol=1e-13 chgtol=1e-15 reltol=3e-4
 
 .control
