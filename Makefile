@@ -40,7 +40,7 @@ build/layout/amp_core.gds: layout/amp_core.tcl
 
 # latch-up distances part by part, and the planted test bug that must fail them
 layout-check: build/layout/amp_core.gds
-	PYTHON_EXE=$(PYTHON_EXE) sh tests/layout/run.sh
+	PYTHON_EXE=$(PYTHON_EXE) MAGIC=$(MAGIC) MAGICRC=$(MAGICRC) sh tests/layout/run.sh
 
 # not run in CI
 layout-png: build/layout/amp_core.gds
