@@ -17,7 +17,7 @@ buntick is a duty-cycled 32.768 kHz crystal-oscillator macro for the always-on r
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit e658f6b, 2026-12-24, 27 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations and used 116.9 minutes of CPU time (user plus system); a second run of the same circuits used 132.2 minutes (below). The trip bench (90 runs, 23 minutes), the three whole-circuit oscillator runs (20 minutes, plus 6 for the main job before the tests) and the clock_duty bench (33 runs, 18 minutes) take most of it. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The rows that the clock buffer's revised bias moves (the oscillator bench's rows, CLK duty, the buffer's phase margin and its first edge) and the power table below come instead from `signoff sim` runs of the revised buffer on 2026-12-24 (design notes, Clock buffer and level shifter). The latest clean-clone run of `.ci/run` with an empty HOME (commit f052137, 2026-12-25, 39 minutes on 8 cores, with the sink row's second substrate tap and the trip_enable bench at reltol 3e-4) ended in SIGNOFF PASS for amp_core and SIGNOFF OPEN for buntick. The pulling bench's operating point at slow_cold stops with "timestep too small", so the en_pulling row and its planted fault are open in `signoff/pending`, and every other row passed (34 of 35). That run used 146.5 CPU-minutes (user 142.7, system 3.8), over the 120 that a two-core machine allows, so CI is not yet within its budget. The table below still holds the earlier run's figures where no later run is named. The [datasheet](doc/datasheet.md) gives the main curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of the project with an empty HOME (commit e658f6b, 2026-12-24, 27 minutes on 8 cores), which ends in SIGNOFF PASS for both configurations and used 116.9 minutes of CPU time (user plus system); a second run of the same circuits used 132.2 minutes (below). The trip bench (90 runs, 23 minutes), the three whole-circuit oscillator runs (20 minutes, plus 6 for the main job before the tests) and the clock_duty bench (33 runs, 18 minutes) take most of it. `amp_core` is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so signoff labels those rows "on the schematic". The model rows fit the Verilog-A model and the stand-ins to those same netlists at each corner before they simulate. The corners are those of the locked limits: typical (tt, 0.55 V, 1.2 V, 27 C), slow_cold (ss, 0.50 V, 1.08 V, 0 C) and fast_hot (ff, 0.60 V, 1.32 V, 70 C). The rows that the clock buffer's revised bias moves (the oscillator bench's rows, CLK duty, the buffer's phase margin and its first edge) and the power table below come instead from `signoff sim` runs of the revised buffer on 2026-12-24 (design notes, Clock buffer and level shifter). The latest clean-clone run of `.ci/run` with an empty HOME (commit 8490518, 2026-12-25, 40 minutes on 8 cores, with the sink row's second substrate tap and the trip_enable bench at reltol 3e-4) ended in SIGNOFF PASS for amp_core and SIGNOFF OPEN for buntick. The pulling bench's operating point at slow_cold stops with "timestep too small", so the en_pulling row and its planted fault are open in `signoff/pending`, and every other row passed (34 of 35). That run used 151.8 CPU-minutes (user 148.0, system 3.8), and one of commit f052137, with the same circuits and benches, 146.5, over the 120 that a two-core machine allows, so CI is not yet within its budget. The table below still holds the earlier run's figures where no later run is named. The [datasheet](doc/datasheet.md) gives the main curves.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|

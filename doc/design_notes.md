@@ -111,7 +111,7 @@ The clean-clone CI run of commit e658f6b (2026-12-24, 8 cores, 27 minutes of wal
 
 A second clean-clone run, of commit d02bf6f (2026-12-24, the same circuits and benches, only a bench comment and documents changed), used 132.2 CPU-minutes (user 127.4, system 4.8) in 30 minutes: trip 24.4, oscillator 24.4 plus 6.9 for the main job, clock_duty 22.8, startup 11.4, trip_enable 9.3, its fault 7.7, duty_cycled 7.3, its fault 6.3, flow 3.6, the rest under 2 each. Every bench took 7 to 26% longer, with no other run of this project on the machine, so the machine's own speed moves CI's CPU time by more than the 3 minutes that the first run left under 120. A third run, of commit 5cb4b75 (a simpler claim release and hash in the shared fits and a dead branch gone from the oscillator deck, with the same figures), used 105.5 CPU-minutes in 25 minutes. CI's CPU time is therefore not yet safely under the 120 minutes that a machine with two cores allows, and room has to be made before further benches come. The trip bench's 90 runs are the largest share. Two ways to cut its time were tried and dropped: replacing the idle amp_core by a copy of its reference diode halved the run time but moved the trip points by 3 to 5 mV (XI's mean sat 5.8 mV lower without the amplifier), and steps of up to 1 us instead of 0.5 us (with a 10 GOhm IBIAS source) saved nothing and stopped a fast_hot sample. Steps of up to 10 us in trip_enable's quiet millisecond before the ramps saved nothing either, and reltol 3e-4 in clock_duty saved a quarter with the same duty to 0.01% but stopped at least 8 of the first 80 runs (mismatch samples at every corner, a run outside CI). reltol 2e-3 in the oscillator bench saved only 5%, with the same figures, and was not taken.
 
-The clean-clone CI run of commit afc041a (2026-12-24, 27 minutes on 8 cores, with the pulling, clock_watch and clock_duty_working benches, the working-amplitude mismatch row, the two new faults, the startup bench stopped at the first edge and the oscillator bench over 60 periods) used 123.7 CPU-minutes (user 120.2, system 3.5). The savings (startup about 7 minutes, clock_duty's shorter settle about 12, the oscillator's 60 periods about 4) did not cover what came in (clock_duty_working 12, the working-amplitude mismatch samples 9, the clock_watch bench and its fault, the pulling bench and its fault, a longer duty_cycled run). CI is therefore over its budget again, and room has to be found before the next bench. The same run failed buntick: the pulling bench at slow_cold stopped in its operating point with "timestep too small", which it did not do on the compensated core before the clock buffer's revision was merged, so en_pulling and its planted fault could not be judged. Both are in `signoff/pending` until that deck runs again. A clean-clone run of commit 3ff7a64, whose circuits and benches are those of afc041a, used 141.0 CPU-minutes (user 137.4, system 3.6) in 31 minutes and ended in SIGNOFF OPEN for buntick on the same two items, so the same work varies by about 14% in CPU time between runs on this machine. A clean-clone run of commit f052137 (2026-12-25, 39 minutes on 8 cores), with the sink row's second substrate tap and trip_enable at reltol 3e-4, used 146.5 CPU-minutes (user 142.7, system 3.8) and ended the same way; trip_enable took 11.7 minutes from its run folders and its fault comparator_lo_well_on_tail 21.3, against 7.6 and 8.7 in the run of commit e658f6b.
+The clean-clone CI run of commit afc041a (2026-12-24, 27 minutes on 8 cores, with the pulling, clock_watch and clock_duty_working benches, the working-amplitude mismatch row, the two new faults, the startup bench stopped at the first edge and the oscillator bench over 60 periods) used 123.7 CPU-minutes (user 120.2, system 3.5). The savings (startup about 7 minutes, clock_duty's shorter settle about 12, the oscillator's 60 periods about 4) did not cover what came in (clock_duty_working 12, the working-amplitude mismatch samples 9, the clock_watch bench and its fault, the pulling bench and its fault, a longer duty_cycled run). CI is therefore over its budget again, and room has to be found before the next bench. The same run failed buntick: the pulling bench at slow_cold stopped in its operating point with "timestep too small", which it did not do on the compensated core before the clock buffer's revision was merged, so en_pulling and its planted fault could not be judged. Both are in `signoff/pending` until that deck runs again. A clean-clone run of commit 3ff7a64, whose circuits and benches are those of afc041a, used 141.0 CPU-minutes (user 137.4, system 3.6) in 31 minutes and ended in SIGNOFF OPEN for buntick on the same two items, so the same work varies by about 14% in CPU time between runs on this machine. A clean-clone run of commit f052137 (2026-12-25, 39 minutes on 8 cores), with the sink row's second substrate tap and trip_enable at reltol 3e-4, used 146.5 CPU-minutes (user 142.7, system 3.8) and ended the same way; trip_enable took 11.7 minutes from its run folders and its fault comparator_lo_well_on_tail 21.3, against 7.6 and 8.7 in the run of commit e658f6b. A run of commit 8490518 (only the latch-up test's script and documents changed) used 151.8 (user 148.0, system 3.8) and ended the same way.
 
 The trip_enable bench runs at reltol 3e-4. At 5e-4 a run took 129 s against 165 s (mean of the three corners, run three at a time), but on the layout with the sink row's second tap its fast_hot run with CMP_EN held high stopped with "timestep too small" on the lower comparator's X1 in copy hi, and with tmax at 1 us instead of 2 us on that copy's NBIAS. At 3e-4 all three corners run, with the same shifts as before to the quarter millivolt (`signoff sim signoff/buntick.toml trip_enable --corner typical,slow_cold,fast_hot -j 3`, 2026-12-25, 11.1 CPU-minutes for the three beside another such run), and the planted fault comparator_lo_well_on_tail still misses the row at every corner (-3 to -4 mV).
 
